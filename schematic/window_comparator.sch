@@ -154,7 +154,8 @@ C {lab_pin.sym} 480 230 0 1 {name=l83 sig_type=std_logic lab=LOAD_D}
 C {lab_pin.sym} 440 260 0 0 {name=l84 sig_type=std_logic lab=LOAD_B}
 C {lab_pin.sym} 480 290 0 1 {name=l85 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 480 260 0 1 {name=l86 sig_type=std_logic lab=GND}
-T {Minimum transmission gate with equal halves, whose charges cancel. 1.8 pF MIM keeps the rest under 1 mV} 600 100 0 0 0.2 0.2 {}
+T {Minimum transmission gate with equal halves, whose charges cancel. Two 1.8 pF MIM capacitors keep the rest under 0.5 mV} 600 86 0 0 0.2 0.2 {}
+T {and halve the pull of the comparator inputs on the held value} 600 102 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,6 +175,9 @@ C {lab_pin.sym} 660 160 0 1 {name=l94 sig_type=std_logic lab=SUPPLY}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 860 210 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 860 180 0 1 {name=l95 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 860 240 0 1 {name=l96 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 210 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 940 180 0 1 {name=l193 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 940 240 0 1 {name=l194 sig_type=std_logic lab=GND}
 T {Upper comparator. UPPER above HOLD drives UPPER_OK high} 300 330 0 0 0.2 0.2 {}
 T {Pair 6x3 for about 1.2 mV offset sigma. Long loads add little} 300 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 420 0 0 {name=M13 W=1 L=12 nf=1 mult=1
@@ -208,7 +212,7 @@ C {lab_pin.sym} 520 510 0 1 {name=l109 sig_type=std_logic lab=FIRST_U}
 C {lab_pin.sym} 480 540 0 0 {name=l110 sig_type=std_logic lab=UPPER}
 C {lab_pin.sym} 520 570 0 1 {name=l111 sig_type=std_logic lab=TAIL_U}
 C {lab_pin.sym} 520 540 0 1 {name=l112 sig_type=std_logic lab=GND}
-T {Tail 8 x 50 nA and second stage 2 x 50 nA from NB} 300 610 0 0 0.2 0.2 {}
+T {Tail 8 x 50 nA and second stage 4 x 50 nA from NB} 300 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 660 0 0 {name=M17 W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -217,8 +221,8 @@ C {lab_pin.sym} 440 630 0 1 {name=l113 sig_type=std_logic lab=TAIL_U}
 C {lab_pin.sym} 400 660 0 0 {name=l114 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 440 690 0 1 {name=l115 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 440 660 0 1 {name=l116 sig_type=std_logic lab=GND}
-T {Half a load, so it balances 2 units} 600 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 420 0 0 {name=M18 W=0.5 L=12 nf=1 mult=1
+T {A copy of the mirror against 4 units, so the second stage balances without a narrow-device offset} 600 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 420 0 0 {name=M18 W=1 L=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -226,7 +230,7 @@ C {lab_pin.sym} 680 450 0 1 {name=l117 sig_type=std_logic lab=UPPER_OK}
 C {lab_pin.sym} 640 420 0 0 {name=l118 sig_type=std_logic lab=FIRST_U}
 C {lab_pin.sym} 680 390 0 1 {name=l119 sig_type=std_logic lab=SUPPLY}
 C {lab_pin.sym} 680 420 0 1 {name=l120 sig_type=std_logic lab=SUPPLY}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 540 0 0 {name=M19 W=2 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 540 0 0 {name=M19 W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -268,7 +272,7 @@ C {lab_pin.sym} 1220 510 0 1 {name=l137 sig_type=std_logic lab=FIRST_L}
 C {lab_pin.sym} 1180 540 0 0 {name=l138 sig_type=std_logic lab=LOWER}
 C {lab_pin.sym} 1220 570 0 1 {name=l139 sig_type=std_logic lab=TAIL_L}
 C {lab_pin.sym} 1220 540 0 1 {name=l140 sig_type=std_logic lab=GND}
-T {Tail 8 x 50 nA and second stage 2 x 50 nA from NB} 1000 610 0 0 0.2 0.2 {}
+T {Tail 8 x 50 nA and second stage 4 x 50 nA from NB} 1000 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 660 0 0 {name=M27 W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -277,8 +281,8 @@ C {lab_pin.sym} 1140 630 0 1 {name=l141 sig_type=std_logic lab=TAIL_L}
 C {lab_pin.sym} 1100 660 0 0 {name=l142 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1140 690 0 1 {name=l143 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1140 660 0 1 {name=l144 sig_type=std_logic lab=GND}
-T {Half a load, so it balances 2 units} 1300 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 420 0 0 {name=M28 W=0.5 L=12 nf=1 mult=1
+T {A copy of the mirror against 4 units, so the second stage balances without a narrow-device offset} 1300 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 420 0 0 {name=M28 W=1 L=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -286,7 +290,7 @@ C {lab_pin.sym} 1380 450 0 1 {name=l145 sig_type=std_logic lab=LOWER_HIGH}
 C {lab_pin.sym} 1340 420 0 0 {name=l146 sig_type=std_logic lab=FIRST_L}
 C {lab_pin.sym} 1380 390 0 1 {name=l147 sig_type=std_logic lab=SUPPLY}
 C {lab_pin.sym} 1380 420 0 1 {name=l148 sig_type=std_logic lab=SUPPLY}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 540 0 0 {name=M29 W=2 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 540 0 0 {name=M29 W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
