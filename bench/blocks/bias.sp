@@ -82,6 +82,7 @@ echo "unit_n_na = $&unit_n_na"
 * Find when the slower unit current first reaches 90 % of its final value
 let threshold_p = 0.9*unit_p_a
 let threshold_n = 0.9*unit_n_a
+* Preset both times, since a failed measure keeps the old value. The figure is then left out and the run fails
 let start_p = -1
 let start_n = -1
 meas tran start_p when i(Vmeter_p)=$&threshold_p rise=1

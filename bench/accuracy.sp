@@ -1,0 +1,29 @@
+Invarail output accuracy over line and load
+
+.include "$ROOT/netlist/invarail.spice"
+
+* Supply and reference through their source impedances
+Vsupply supply 0 3.3
+Rsupply supply vin 1
+Vreference reference 0 {vref}
+Rreference reference vref 1k
+
+* Regulator, test circuits off
+Xdut vin vout vout 0 vref test_en load_en win_ok invarail
+Rtest_en test_en 0 10k
+Rload_en load_en 0 10k
+Iload vout 0 0
+
+.control
+* Sweep the load up from zero at each supply, so each point starts from the last
+foreach supply 2.1 3.3 5.0
+  alter Vsupply dc = $supply
+  dc Iload 0 20m 1m
+  meas dc vout_idle find v(vout) at=0
+  meas dc vout_full find v(vout) at=20m
+  echo "vout_v = $&vout_idle"
+  echo "vout_v = $&vout_full"
+  destroy all
+end
+.endc
+.end

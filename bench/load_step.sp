@@ -1,0 +1,87 @@
+Invarail load step
+
+.include "$ROOT/netlist/invarail.spice"
+
+* Supply and reference through their source impedances
+Vsupply supply 0 {vdd}
+Rsupply supply vin 1
+Vreference reference 0 {vref}
+Rreference reference vref 1k
+
+* Regulator, output capacitor and load
+Xdut vin vout vout 0 vref test_en load_en win_ok invarail
+Cout vout esr 1u
+Resr esr 0 20m
+Rtest_en test_en 0 10k
+Rload_en load_en 0 10k
+
+* Load timing
+* Step 1 rises from the settled point, step 2 shortly after a release,
+* and step 3 while VOUT is still 15 mV high after the next release.
+.param edge=1u
+.param rise1=50u fall1=300u rise2=320u fall2=600u rise3=900u stop=1.2m
+Iload vout 0 pwl(0 0 {rise1} 0 {rise1+edge} 20m {fall1} 20m {fall1+edge} 0
++ {rise2} 0 {rise2+edge} 20m {fall2} 20m {fall2+edge} 0
++ {rise3} 0 {rise3+edge} 20m {stop} 20m)
+
+.tran 0.1u 1.2m
+* Replica of M17 on its gate voltage, to read its current
+Egate replica_gate 0 xdut.xovershoot.sense_gate 0 1
+Edrain replica_drain 0 vout 0 1
+Vreplica replica_drain replica_d 0
+Xreplica replica_d replica_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
+
+.save v(vout) v(xdut.g) v(xdut.e) i(Vreplica)
+
+.control
+run
+
+* Find when VOUT has fallen back to 15 mV above its settled no-load value
+meas tran vout_idle find v(vout) at=49u
+let high = vout_idle + 0.015
+meas tran vout_peak2 max v(vout) from=601u to=900u
+if vout_peak2 > high
+  meas tran when15 when v(vout)=$&high fall=1 from=601u
+else
+  meas tran when15 when v(vout)=$&vout_peak2 from=601u
+end
+echo "third rise placed at $&when15 s"
+alterparam rise3 = $&when15
+reset
+run
+
+* Undershoot of each rising edge
+meas tran vout_idle find v(vout) at=49u
+meas tran low1 min v(vout) from=50u to=300u
+meas tran before2 find v(vout) at=319u
+meas tran low2 min v(vout) from=320u to=600u
+meas tran vout_peak2 max v(vout) from=601u to=900u
+let high = vout_idle + 0.015
+if vout_peak2 > high
+  meas tran when15 when v(vout)=$&high fall=1 from=601u
+else
+  meas tran when15 when v(vout)=$&vout_peak2 from=601u
+end
+meas tran before3 find v(vout) at=$&when15
+meas tran low3 min v(vout) from=$&when15 to=1.2m
+let under1 = (vout_idle - low1) * 1000
+let under2 = (vout_idle - low2) * 1000
+let under3 = (vout_idle - low3) * 1000
+echo "undershoot_mv = $&under1"
+echo "undershoot_mv = $&under2"
+echo "undershoot_mv = $&under3"
+
+* Overshoot of the first release, M17 and the recovery to 10 mV
+meas tran vout_loaded find v(vout) at=299u
+meas tran high1 max v(vout) from=300u to=320u
+let over1 = (high1 - vout_loaded) * 1000
+echo "overshoot_mv = $&over1"
+meas tran high2 max v(vout) from=600u to=$&when15
+meas tran vout_loaded2 find v(vout) at=599u
+let over2 = (high2 - vout_loaded2) * 1000
+echo "overshoot_mv = $&over2"
+meas tran m17_peak max i(Vreplica) from=600u to=900u
+let m17_ua = m17_peak * 1e6
+echo "m17_peak_ua = $&m17_ua"
+.endc
+.end

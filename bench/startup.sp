@@ -1,0 +1,36 @@
+Invarail start-up from 0 V
+
+.include "$ROOT/netlist/invarail.spice"
+
+* Supply ramped from 0 V in 1 ms, reference already present
+Vsupply supply 0 pwl(0 0 1m {vdd})
+Rsupply supply vin 1
+Vreference reference 0 {vref}
+Rreference reference vref 1k
+
+* Regulator at no load, test circuits off
+Xdut vin vout vout 0 vref test_en load_en win_ok invarail
+Cout vout esr 1u
+Resr esr 0 20m
+Rtest_en test_en 0 10k
+Rload_en load_en 0 10k
+
+.tran 1u 3m uic
+.save v(vout) v(vin)
+
+.control
+run
+
+* Last entry into the 4 % band, and the peak after it
+meas tran entered when v(vout)=1.728 cross=last
+meas tran peak max v(vout) from=$&entered to=3m
+meas tran final find v(vout) at=3m
+let settle = entered * 1e6
+if peak > 1.872
+  meas tran left when v(vout)=1.872 cross=last
+  let settle = left * 1e6
+end
+echo "peak_v = $&peak"
+echo "settle_us = $&settle"
+.endc
+.end
