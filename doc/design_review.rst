@@ -1,0 +1,121 @@
+Invarail design review
+======================
+
+The plan was reviewed before design work began, and a second reading of the
+plan and the specification added three more cases. The table gives each
+finding with its failing case, its severity, the fix in the design and the
+bench or row that now covers it. Rows are named as in the specification's
+table, and benches as in the sign-off configuration.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss and 0 C a PMOS follower leaves the pass gate near 1.1 V, so the
+       pass device carries under 1 mA at a 2.1 V supply.
+     - serious
+     - The buffer has a current-mode low-side path (ML1 to ML9) that takes
+       over from M14 as E nears its floor and pulls G towards ground. The pass
+       device is 3 mm.
+     - ``dropout`` bench at ss_cold prints G (0.056 V with 20 mA in the pass
+       device), ``dropout`` and ``accuracy`` rows.
+   * - 2
+     - The inner loop through Cc has little margin at 20 mA, and a break at
+       SENSE does not show it.
+     - serious
+     - The loop bench breaks at SENSE and at E and reports the lower margin.
+       Cc is about 4 pF and the boost from M16 raises the cascode current with
+       load.
+     - ``phase_margin`` row, both breaks.
+   * - 3
+     - Phase margin dips near 10 uA of load when the amplifier's gain is high.
+     - serious
+     - The amplifier's gain is held to about 45 to 50 dB, and the loop bench
+       sweeps 0, 1, 3, 10, 30 and 100 uA and 1, 5 and 20 mA.
+     - ``phase_margin`` row at every corner.
+   * - 4
+     - M17 removes well under 1 mV of the overshoot on a 20 mA release.
+     - serious
+     - The overshoot budget counts M17 as zero. The buffer's pull-up turns the
+       pass device off. M17's peak current is printed.
+     - ``overshoot`` row, ``load_step`` figure ``m17_peak_ua``.
+   * - 5
+     - A fixed window fails a good part that sits low or stays high after a
+       release, and the synchroniser moved the read.
+     - serious
+     - The window is relative to the held middle tap, a 1 mA bleed clears the
+       leftover overshoot, and the sequencer decides two edges after the 16th.
+     - ``selftest`` row at every corner, ``window`` bench. The sequencer bench
+       around the model is not built yet and is listed.
+   * - 6
+     - The quiescent figure is misread while C_L still charges or discharges.
+     - moderate
+     - The transient starts at the operating point and the bench fails unless
+       C_L times dVOUT/dt is under 5 nA where the figure is taken.
+     - ``ground_current`` row, ``quiescent`` figure ``drift_na``.
+   * - 7
+     - At ff, 70 C and 5 V the pass device leaks more than M17 sinks at no
+       load.
+     - moderate
+     - The buffer pulls G to within 0.1 V of VIN at no load at ff_hot.
+     - ``accuracy`` row at ff_hot, no load.
+   * - 8
+     - Nothing clears the sequencer if TEST_EN is high while VIN ramps.
+     - moderate
+     - TEST_EN must be low while VIN ramps, and a test starts on its rising
+       edge.
+     - Icarus reset test (``tests/test_sequencer_reset.py``), ``function``
+       bench keeps TEST_EN low through start-up. The ``sequencer_reset`` row
+       needs its own bench and is listed.
+   * - 9
+     - The ground-current items add to 1.05 uA, not the total stated.
+     - moderate
+     - The budget is summed again.
+     - ``ground_current`` row.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A wake shortly after a sleep finds E near VIN, so the 0 to 20 mA step
+       takes longer and the undershoot grows past 100 mV.
+     - serious
+     - E is clamped about one Vsg below VIN (MK1 to MK4). The load step bench
+       repeats the rising edge 20 us after a release and again while VOUT is
+       still 15 mV high, and reports the worst of the three edges.
+     - ``undershoot`` row. The third edge still gives 105 mV at tt and is
+       listed.
+   * - 11
+     - WIN_OK floats into the always-powered sequencer while TEST_EN is low,
+       and a mid-rail input draws tens of microamps.
+     - serious
+     - An always-powered pull-down (M4) holds WIN_OK low while TEST_EN is
+       low.
+     - ``quiescent`` bench loads WIN_OK with a kit flip-flop supplied from
+       VOUT, ``ground_current`` row, ``window`` figure ``win_ok_off_mv``.
+   * - 12
+     - Half the distance between the trip points cancels any shift of the
+       held tap, so charge injection goes unseen.
+     - serious
+     - The window bench reports the distance from the pre-hold VOUT to each
+       trip point as its own half-width, takes the hold through a real
+       LOAD_EN edge and prints the hold error.
+     - ``window_halfwidth`` row, ``window`` figure ``hold_error_mv``.
