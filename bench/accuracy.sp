@@ -3,7 +3,7 @@ Invarail output accuracy over line and load
 .include "$ROOT/netlist/invarail.spice"
 
 * Supply and reference through their source impedances
-Vsupply supply 0 3.3
+Vsupply supply 0 {vdd}
 Rsupply supply vin 1
 Vreference reference 0 {vref}
 Rreference reference vref 1k
@@ -15,9 +15,11 @@ Rload_en load_en 0 10k
 Iload vout 0 0
 
 .control
-* Sweep the load up from zero at each supply, so each point starts from the last
-foreach supply 2.1 3.3 5.0
-  alter Vsupply dc = $supply
+* Sweep the load up from zero at the corner's supply (0 below) and at both ends of the line
+foreach supply 0 2.1 5.0
+  if $supply > 0
+    alter Vsupply dc = $supply
+  end
   dc Iload 0 20m 1m
   meas dc vout_idle find v(vout) at=0
   meas dc vout_full find v(vout) at=20m

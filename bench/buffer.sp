@@ -10,12 +10,13 @@ Vreference reference 0 {vref}
 Rreference reference vref 1k
 .param load=0
 
-* Regulator opened at E, the amplifier holds the operating point through a probe
+* Regulator opened at E, the amplifier holds the operating point through a probe.
+* The load is a resistor set for each current at 1.8 V, as in the loop bench.
 X1 vin vout vout 0 vref low low ok amp buffer invarail_split
 Vprobe buffer amp dc 0 ac 1
 Cout vout esr 1u
 Resr esr 0 20m
-Iload vout 0 {load}
+Rload vout 0 {1.8/max(load, 1n)}
 Rlow low 0 10k
 
 .control

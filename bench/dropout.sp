@@ -2,8 +2,8 @@ Invarail dropout at 20 mA
 
 .include "$ROOT/netlist/invarail.spice"
 
-* Supply swept down from 3.3 V, reference through its source impedance
-Vsupply supply 0 3.3
+* Supply swept down from the corner's value, reference through its source impedance
+Vsupply supply 0 {vdd}
 Rsupply supply vin 1
 Vreference reference 0 {vref}
 Rreference reference vref 1k
@@ -15,10 +15,14 @@ Rload_en load_en 0 10k
 Iload vout 0 20m
 
 .control
-dc Vsupply 3.3 1.8 -5m
+* Read the corner's supply from the operating point
+op
+let top = v(supply)
+set supply_top = $&top
+dc Vsupply $supply_top 1.8 -5m
 
-* Find where VOUT has fallen 1 % below its value at 3.3 V
-meas dc vout_nominal find v(vout) at=3.3
+* Find where VOUT has fallen 1 % below its value at the corner's supply
+meas dc vout_nominal find v(vout) at=$supply_top
 let limit = vout_nominal * 0.99
 meas dc supply_drop when v(vout)=$&limit fall=1
 meas dc gate_drop find v(xdut.g) when v(vout)=$&limit fall=1

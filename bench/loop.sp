@@ -7,6 +7,9 @@ Invarail loop gain, broken at SENSE and at E
 * copy never reach another through a shared source impedance.
 .param load=0
 
+* Loads are resistors set for each current at 1.8 V. A current sink let the
+* operating point settle with VOUT below ground at 1 mA.
+
 * Break at SENSE, voltage injection
 Vsupply1 supply1 0 {vdd}
 Rsupply1 supply1 vin1 1
@@ -16,7 +19,7 @@ X1 vin1 vout1 sense1 0 vref1 low1 low1 ok1 invarail
 Vinject1 sense1 vout1 dc 0 ac 1
 Cout1 vout1 esr1 1u
 Resr1 esr1 0 20m
-Iload1 vout1 0 {load}
+Rload1 vout1 0 {1.8/max(load, 1n)}
 Rlow1 low1 0 10k
 
 * Break at SENSE, current injection
@@ -30,7 +33,7 @@ Iinject2 0 node2 dc 0 ac 1
 Vreturn2 node2 sense2 0
 Cout2 vout2 esr2 1u
 Resr2 esr2 0 20m
-Iload2 vout2 0 {load}
+Rload2 vout2 0 {1.8/max(load, 1n)}
 Rlow2 low2 0 10k
 
 * Break at E, voltage injection
@@ -42,7 +45,7 @@ X3 vin3 vout3 vout3 0 vref3 low3 low3 ok3 amp3 buffer3 invarail_split
 Vinject3 buffer3 amp3 dc 0 ac 1
 Cout3 vout3 esr3 1u
 Resr3 esr3 0 20m
-Iload3 vout3 0 {load}
+Rload3 vout3 0 {1.8/max(load, 1n)}
 Rlow3 low3 0 10k
 
 * Break at E, current injection
@@ -56,7 +59,7 @@ Iinject4 0 node4 dc 0 ac 1
 Vreturn4 node4 buffer4 0
 Cout4 vout4 esr4 1u
 Resr4 esr4 0 20m
-Iload4 vout4 0 {load}
+Rload4 vout4 0 {1.8/max(load, 1n)}
 Rlow4 low4 0 10k
 
 .control
@@ -79,6 +82,14 @@ foreach current 0 1u 3u 10u 30u 100u 1m 5m 20m
   meas ac sense_phase find sense_deg at=$&sense_cross
   meas ac e_cross when e_db=0 fall=1
   meas ac e_phase find e_deg at=$&e_cross
+
+  * Wrap each phase into (-360, 0], so a loop that starts inverted reads as unstable
+  if sense_phase > 0
+    let sense_phase = sense_phase - 360
+  end
+  if e_phase > 0
+    let e_phase = e_phase - 360
+  end
   let sense_margin = 180 + sense_phase
   let e_margin = 180 + e_phase
   echo "load $current A: SENSE crosses at $&sense_cross Hz, E at $&e_cross Hz"

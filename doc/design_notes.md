@@ -57,3 +57,36 @@ degrees. Each copy has its own supply and reference now.
 The schematic generator first placed the source of `pfet_g5v0d10v5` at the
 lower pin. The symbol's source is at (20, -30) and its drain at (20, 30), and
 `tools/draw_leaf.py` now follows that.
+
+## AC benches found a false operating point
+
+With an ideal current sink as the load, the operating point of the loop and
+buffer benches at ss_cold and 1 mA settled with VOUT at -0.69 V, and no
+crossover was found. Both benches now load the output with a resistor set for
+each current at 1.8 V, so that no solution with VOUT below ground exists. The
+loop bench also wraps each phase into the range from -360 to 0 degrees, so
+that a loop that starts inverted reads as unstable instead of as a margin
+above 180 degrees.
+
+## Dropout and accuracy ignored the corner's supply
+
+The dropout and accuracy decks first set their supply to fixed values, so a
+corner's supply never reached them. The dropout sweep now starts at the
+corner's supply, and the accuracy deck runs the corner's supply and both ends
+of the line.
+
+## Buffer at ss, 0 C and 2.1 V
+
+At ss_cold the no-load pass gate must sit near 1.40 V, only 0.70 V below VIN.
+E then lies near 0.64 V, where ML2 still shares the low-side reference, so
+the low-side path and not M12 sets G. Its mirrors run at a few nanoamperes
+there, and their poles fall near the loop's crossover. The buffer's
+closed-loop gain from E to G reads 75 dB instead of about 0 dB, the loop is
+unstable at light load, VOUT idles about 40 mV high, the undershoot is
+300 mV and the self-test fails. This is open.
+
+A single weak cascode diode (MB2 at 0.42/20 with a boost share into it) was
+tried to lower the fold nodes. It brought M5 out of triode but left E where
+the low-side path holds it, and the margin at ss_cold fell further, so the
+change was taken back. The fix has to give the low-side path a let-go point
+well below the no-load E at ss_cold, or sense G instead of E.

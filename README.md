@@ -1,0 +1,98 @@
+# Invarail
+
+Invarail is a 1.8 V, 20 mA low-dropout regulator on SKY130 for the always-on
+domain of an image sensor. It runs from 2.1 to 5.0 V at 0 to 70 C, takes a
+0.9 V reference from outside and drives a 1 uF output capacitor with 20 mOhm
+ESR. At no load it draws under 2 uA. A folded-cascode error amplifier drives
+an adaptively biased source-follower buffer with shunt feedback, which drives
+a 3 mm PMOS pass device. A capacitively coupled transistor helps the output
+back down after a load release. For production test, a window comparator and
+a switched 10 mA load, both powered only while TEST_EN is high, let a small
+sequencer tell the tester whether the loop recovers.
+
+```
+ VIN ─┬───────────┬─────────────┬──────────────┐
+      │           │             │              │
+    bias ─PB,NB─► error_amp ─E─► buffer ──G──► pass_device ──┬── VOUT ── load, 1 uF
+                  Cc to VOUT     BOOST ▲ to amp               │
+                      ▲                │   overshoot ◄── G ───┤  Cb on G, M17 on VOUT
+  VREF 0.9 V ─────────┘ FB ◄── divider ◄── SENSE ◄────────────┘  tied at the load
+  TEST_EN ─► window_comparator, test_load on VOUT ─ WIN_OK ─► sequencer ─ LOAD_EN
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/invarail.toml`, the run
+that `.ci/run` makes, on the schematic netlists with estimated wire loads. No
+layout is drawn yet, so no figure is extracted. The accuracy and window rows
+include 30 fixed-seed mismatch samples at each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Ground current at no load, 3.3 V | at most 2 uA | 0.876 uA | | | met |
+| Ground current, stretch | at most 1 uA | 0.876 uA | | | met |
+| Dropout at 20 mA | at most 250 mV | 105.6 mV | 108.2 mV | 104.0 mV | met |
+| Phase margin, 0 to 20 mA | at least 45 deg | 18.8 deg | -101.1 deg | 25.9 deg | open |
+| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.16 dB | 13.4 dB | 0.16 dB | open |
+| Undershoot, 0 to 20 mA | at most 100 mV | 105.3 mV | 300.6 mV | 89.8 mV | open |
+| Overshoot, 20 mA to 0 | at most 60 mV | 32.2 mV | 26.2 mV | 30.8 mV | met on the schematic |
+| Output accuracy | 1.728 to 1.872 V | 1.718 to 1.898 V | 1.689 to 1.945 V | 1.740 to 1.879 V | open |
+| Window half-width | 30 to 70 mV | 43.1 to 57.3 mV | 42.2 to 57.2 mV | 44.1 to 58.5 mV | met |
+| Supply rejection at 10 kHz, stretch | at least 40 dB | 37.8 dB | 28.8 dB | 46.2 dB | missed |
+| Regulation, whole circuit, typical | at most 4 % | 0.69 % | | | met |
+| Regulation, whole circuit | at most 4 % | 0.69 % | 2.35 % | 0.55 % | met |
+| Self-test on a good part | 1 | 1 | 0 | 1 | open |
+| Start-up settling | at most 1000 us | 532 us | 1302 us | 352 us | open |
+
+The verdict of that run is SIGNOFF OPEN. Every row that is not met, and every
+part that is not built yet (the Verilog-A model, the sequencer bench and flow,
+the drawn cells and the planted faults), is listed with its reason in
+`signoff/pending`, which CI prints at the end. At ss_cold the buffer's
+low-side path sets the pass gate at nanoamperes, which is the cause of most of
+the open rows there. The design notes give the details.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VIN | supply | Input, 2.1 to 5.0 V |
+| VOUT | output | Regulated 1.8 V, up to 20 mA |
+| SENSE | input | Kelvin sense for the divider, tied to VOUT at the load |
+| GND | supply | Ground |
+| VREF | input | 0.9 V reference |
+| TEST_EN | input | Powers the window comparator and the 1 mA bleed |
+| LOAD_EN | input | Adds the 10 mA test load while TEST_EN is high |
+| WIN_OK | output | High while VOUT is inside the window around its held value, held low while TEST_EN is low |
+
+TEST_EN must be low while VIN ramps up, and a test starts on its rising edge.
+The sequencer runs on the tester clock, raises LOAD_EN after 64 cycles of
+bleed, captures WIN_OK on the 16th clock edge after that, and raises test_done
+two edges later with test_pass.
+
+## Building and testing
+
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog,
+Verilator, Python 3 with pytest, and the sign-off command `signoff`. The
+project does not contain or change `signoff`. Its last line is the verdict,
+and only SIGNOFF PASS is signed off.
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists the leaf cells, builds the sequencer for d_cosim and runs the whole-circuit function bench at tt |
+| `make test` | Runs the tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `.ci/run` | Installs what the tests use and runs `make test`, also from an empty HOME |
+
+While you work on one block, run one bench at one corner, for example
+`signoff sim signoff/invarail.toml loop --corner tt`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `schematic/` | xschem leaf cells, and the device tables that `tools/draw_leaf.py` places for four of them |
+| `netlist/` | Top cell `invarail`, which only wires the leaves |
+| `bench/` | ngspice decks, one for each bench of the sign-off configuration |
+| `rtl/` | Sequencer, its d_cosim wrapper and its reset testbench |
+| `tests/` | pytest tests and their cases |
+| `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
+| `doc/` | Design review table and design notes |
