@@ -105,7 +105,7 @@ C {lab_pin.sym} 1240 -140 0 0 {name=l38 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 1280 -110 0 1 {name=l39 sig_type=std_logic lab=FOLD_D}
 C {lab_pin.sym} 1280 -140 0 1 {name=l40 sig_type=std_logic lab=GND}
 T {matched to M5} 1200 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -140 0 0 {name=M7 W=2 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -140 0 0 {name=M7 W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -113,8 +113,8 @@ C {lab_pin.sym} 1600 -170 0 1 {name=l41 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1560 -140 0 0 {name=l42 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1600 -140 0 1 {name=l44 sig_type=std_logic lab=VIN}
-T {L=2 holds gain near 45 dB} 1520 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -140 0 0 {name=M8 W=2 L=2 nf=1 mult=1
+T {16 um2, its mismatch sets most of the offset} 1520 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -140 0 0 {name=M8 W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
