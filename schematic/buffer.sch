@@ -82,86 +82,68 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 640 -170 0 1 {name=l29 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 600 -140 0 0 {name=l30 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 640 -110 0 1 {name=l31 sig_type=std_logic lab=LOW_SENSE}
+C {lab_pin.sym} 640 -110 0 1 {name=l31 sig_type=std_logic lab=LOW_BIAS}
 C {lab_pin.sym} 640 -140 0 1 {name=l32 sig_type=std_logic lab=VIN}
-T {50 nA reference} 560 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=ML2 W=20 L=1 nf=1 mult=1
+T {50 nA into the reference stack} 560 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=ML2 W=1 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 960 -170 0 1 {name=l33 sig_type=std_logic lab=LOW_SENSE}
-C {lab_pin.sym} 920 -140 0 0 {name=l34 sig_type=std_logic lab=E}
-C {lab_pin.sym} 960 -110 0 1 {name=l35 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 960 -170 0 1 {name=l33 sig_type=std_logic lab=LOW_BIAS}
+C {lab_pin.sym} 920 -140 0 0 {name=l34 sig_type=std_logic lab=LOW_BIAS}
+C {lab_pin.sym} 960 -110 0 1 {name=l35 sig_type=std_logic lab=LOW_STACK}
 C {lab_pin.sym} 960 -140 0 1 {name=l36 sig_type=std_logic lab=GND}
-T {lets go as E nears its floor} 880 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -140 0 0 {name=ML3 W=1 L=2 nf=1 mult=1
+T {upper diode of the ground reference} 880 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -140 0 0 {name=ML3 W=1 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 -170 0 1 {name=l37 sig_type=std_logic lab=LOW_SENSE}
-C {lab_pin.sym} 1240 -140 0 0 {name=l38 sig_type=std_logic lab=LOW_SENSE}
+C {lab_pin.sym} 1280 -170 0 1 {name=l37 sig_type=std_logic lab=LOW_STACK}
+C {lab_pin.sym} 1240 -140 0 0 {name=l38 sig_type=std_logic lab=LOW_STACK}
 C {lab_pin.sym} 1280 -110 0 1 {name=l39 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 -140 0 1 {name=l40 sig_type=std_logic lab=GND}
-T {takes what ML2 leaves} 1200 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -140 0 0 {name=ML4 W=8 L=2 nf=1 mult=1
+T {lower diode of the ground reference} 1200 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -140 0 0 {name=ML4 W=200 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1600 -170 0 1 {name=l41 sig_type=std_logic lab=LOW_MIRROR}
-C {lab_pin.sym} 1560 -140 0 0 {name=l42 sig_type=std_logic lab=LOW_SENSE}
-C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1600 -170 0 1 {name=l41 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1560 -140 0 0 {name=l42 sig_type=std_logic lab=LOW_BIAS}
+C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=LOW_SOURCE}
 C {lab_pin.sym} 1600 -140 0 1 {name=l44 sig_type=std_logic lab=GND}
-T {8x} 1520 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -140 0 0 {name=ML5 W=2 L=1 nf=1 mult=1
+T {wide follower, holds LOW_SOURCE under load} 1520 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -140 0 0 {name=ML5 W=60 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1920 -170 0 1 {name=l45 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1880 -140 0 0 {name=l46 sig_type=std_logic lab=LOW_MIRROR}
-C {lab_pin.sym} 1920 -110 0 1 {name=l47 sig_type=std_logic lab=LOW_MIRROR}
-C {lab_pin.sym} 1920 -140 0 1 {name=l48 sig_type=std_logic lab=VIN}
-T {mirror diode} 1840 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 120 0 0 {name=ML6 W=64 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 90 0 1 {name=l49 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 280 120 0 0 {name=l50 sig_type=std_logic lab=LOW_MIRROR}
-C {lab_pin.sym} 320 150 0 1 {name=l51 sig_type=std_logic lab=LOW_GATE}
-C {lab_pin.sym} 320 120 0 1 {name=l52 sig_type=std_logic lab=VIN}
-T {32x into the low-side pull-down} 240 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=ML8 W=1 L=1 nf=1 mult=1
+C {lab_pin.sym} 1920 -170 0 1 {name=l45 sig_type=std_logic lab=LOW_SOURCE}
+C {lab_pin.sym} 1880 -140 0 0 {name=l46 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1920 -110 0 1 {name=l47 sig_type=std_logic lab=LOW_GATE}
+C {lab_pin.sym} 1920 -140 0 1 {name=l48 sig_type=std_logic lab=LOW_SOURCE}
+T {turns on as E nears its floor} 1840 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 120 0 0 {name=ML8 W=1 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 640 90 0 1 {name=l53 sig_type=std_logic lab=LOW_GATE}
+C {lab_pin.sym} 320 90 0 1 {name=l49 sig_type=std_logic lab=LOW_GATE}
+C {lab_pin.sym} 280 120 0 0 {name=l50 sig_type=std_logic lab=LOW_GATE}
+C {lab_pin.sym} 320 150 0 1 {name=l51 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 320 120 0 1 {name=l52 sig_type=std_logic lab=GND}
+T {diode for ML9} 240 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=ML9 W=60 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 640 90 0 1 {name=l53 sig_type=std_logic lab=G}
 C {lab_pin.sym} 600 120 0 0 {name=l54 sig_type=std_logic lab=LOW_GATE}
 C {lab_pin.sym} 640 150 0 1 {name=l55 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 640 120 0 1 {name=l56 sig_type=std_logic lab=GND}
-T {diode for ML9} 560 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 120 0 0 {name=ML9 W=40 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 960 90 0 1 {name=l57 sig_type=std_logic lab=G}
-C {lab_pin.sym} 920 120 0 0 {name=l58 sig_type=std_logic lab=LOW_GATE}
-C {lab_pin.sym} 960 150 0 1 {name=l59 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 960 120 0 1 {name=l60 sig_type=std_logic lab=GND}
-T {beside M14, pulls G to 0.3 V against M15} 880 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 120 0 0 {name=ML7 W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 90 0 1 {name=l61 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1240 120 0 0 {name=l62 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1280 150 0 1 {name=l63 sig_type=std_logic lab=LOW_MIRROR}
-C {lab_pin.sym} 1280 120 0 1 {name=l64 sig_type=std_logic lab=VIN}
-T {holds ML6 off when the path is idle} 1200 170 0 0 0.15 0.15 {}
-C {capa.sym} 1580 120 0 0 {name=CW1 m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1580 90 0 1 {name=l65 sig_type=std_logic lab=G}
-C {lab_pin.sym} 1580 150 0 1 {name=l66 sig_type=std_logic lab=GND}
-T {G spans the pass device} 1520 170 0 0 0.15 0.15 {}
-C {capa.sym} 1900 120 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 90 0 1 {name=l67 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1900 150 0 1 {name=l68 sig_type=std_logic lab=GND}
-T {E from the amplifier} 1840 170 0 0 0.15 0.15 {}
+T {beside M14, pulls G to 0.3 V against M15} 560 170 0 0 0.15 0.15 {}
+C {capa.sym} 940 120 0 0 {name=CW1 m=1 value=100f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 940 90 0 1 {name=l57 sig_type=std_logic lab=G}
+C {lab_pin.sym} 940 150 0 1 {name=l58 sig_type=std_logic lab=GND}
+T {G spans the pass device} 880 170 0 0 0.15 0.15 {}
+C {capa.sym} 1260 120 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1260 90 0 1 {name=l59 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1260 150 0 1 {name=l60 sig_type=std_logic lab=GND}
+T {E from the amplifier} 1200 170 0 0 0.15 0.15 {}

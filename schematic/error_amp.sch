@@ -68,173 +68,164 @@ C {lab_pin.sym} 1920 -430 0 1 {name=l21 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1880 -400 0 0 {name=l22 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1920 -370 0 1 {name=l23 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 1920 -400 0 1 {name=l24 sig_type=std_logic lab=VIN}
-T {50 nA into the stack} 1840 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -140 0 0 {name=MB2 W=1 L=4 nf=1 mult=1
+T {50 nA into the cascode diode} 1840 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -140 0 0 {name=MB2 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 1 {name=l25 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 280 -140 0 0 {name=l26 sig_type=std_logic lab=CASCODE}
-C {lab_pin.sym} 320 -110 0 1 {name=l27 sig_type=std_logic lab=CASCODE_LOW}
+C {lab_pin.sym} 320 -110 0 1 {name=l27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 320 -140 0 1 {name=l28 sig_type=std_logic lab=GND}
-T {two Vgs set the cascode gate} 240 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -140 0 0 {name=MB3 W=1 L=4 nf=1 mult=1
+T {one weak diode keeps M5 saturated at 2.1 V} 240 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -140 0 0 {name=M5 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 640 -170 0 1 {name=l29 sig_type=std_logic lab=CASCODE_LOW}
-C {lab_pin.sym} 600 -140 0 0 {name=l30 sig_type=std_logic lab=CASCODE_LOW}
-C {lab_pin.sym} 640 -110 0 1 {name=l31 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 640 -170 0 1 {name=l29 sig_type=std_logic lab=E}
+C {lab_pin.sym} 600 -140 0 0 {name=l30 sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 640 -110 0 1 {name=l31 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 640 -140 0 1 {name=l32 sig_type=std_logic lab=GND}
-T {lower diode} 560 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=M5 W=4 L=1 nf=1 mult=1
+T {Cc enters at its source} 560 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=M6 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 960 -170 0 1 {name=l33 sig_type=std_logic lab=E}
+C {lab_pin.sym} 960 -170 0 1 {name=l33 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 920 -140 0 0 {name=l34 sig_type=std_logic lab=CASCODE}
-C {lab_pin.sym} 960 -110 0 1 {name=l35 sig_type=std_logic lab=FOLD_E}
+C {lab_pin.sym} 960 -110 0 1 {name=l35 sig_type=std_logic lab=FOLD_D}
 C {lab_pin.sym} 960 -140 0 1 {name=l36 sig_type=std_logic lab=GND}
-T {Cc enters at its source} 880 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -140 0 0 {name=M6 W=4 L=1 nf=1 mult=1
+T {matched to M5} 880 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -140 0 0 {name=M7 W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 -170 0 1 {name=l37 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 1240 -140 0 0 {name=l38 sig_type=std_logic lab=CASCODE}
-C {lab_pin.sym} 1280 -110 0 1 {name=l39 sig_type=std_logic lab=FOLD_D}
-C {lab_pin.sym} 1280 -140 0 1 {name=l40 sig_type=std_logic lab=GND}
-T {matched to M5} 1200 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -140 0 0 {name=M7 W=4 L=4 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 -170 0 1 {name=l37 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1240 -140 0 0 {name=l38 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1280 -110 0 1 {name=l39 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1280 -140 0 1 {name=l40 sig_type=std_logic lab=VIN}
+T {16 um2, its mismatch sets most of the offset} 1200 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -140 0 0 {name=M8 W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1600 -170 0 1 {name=l41 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1560 -140 0 0 {name=l42 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1600 -140 0 1 {name=l44 sig_type=std_logic lab=VIN}
-T {16 um2, its mismatch sets most of the offset} 1520 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -140 0 0 {name=M8 W=4 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1920 -170 0 1 {name=l45 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1880 -140 0 0 {name=l46 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 1920 -110 0 1 {name=l47 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1920 -140 0 1 {name=l48 sig_type=std_logic lab=VIN}
-T {matched to M7} 1840 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CC model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 90 0 1 {name=l49 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 300 150 0 1 {name=l50 sig_type=std_logic lab=FOLD_E}
-T {about 4 pF, 5 pF and more let the inner loop peak near 100 uA} 240 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 120 0 0 {name=CE model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 620 90 0 1 {name=l51 sig_type=std_logic lab=E}
-C {lab_pin.sym} 620 150 0 1 {name=l52 sig_type=std_logic lab=GND}
-T {about 40 fF, damps the inner loop near 100 uA at ff} 560 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 120 0 0 {name=MD W=2 L=4 nf=1 mult=1
+T {matched to M7} 1520 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -140 0 0 {name=CC model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -170 0 1 {name=l45 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1900 -110 0 1 {name=l46 sig_type=std_logic lab=FOLD_E}
+T {about 4 pF, 5 pF and more let the inner loop peak near 100 uA} 1840 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CE model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 90 0 1 {name=l47 sig_type=std_logic lab=E}
+C {lab_pin.sym} 300 150 0 1 {name=l48 sig_type=std_logic lab=GND}
+T {about 40 fF, damps the inner loop near 100 uA at ff} 240 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=MD W=2 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 960 90 0 1 {name=l53 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 640 90 0 1 {name=l49 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 600 120 0 0 {name=l50 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 640 150 0 1 {name=l51 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 640 120 0 1 {name=l52 sig_type=std_logic lab=GND}
+T {takes the buffer sense current} 560 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 120 0 0 {name=MS1 W=8 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 960 90 0 1 {name=l53 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 920 120 0 0 {name=l54 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 960 150 0 1 {name=l55 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 960 120 0 1 {name=l56 sig_type=std_logic lab=GND}
-T {takes the buffer sense current} 880 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 120 0 0 {name=MS1 W=8 L=4 nf=1 mult=1
+T {4x boost into each fold} 880 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 120 0 0 {name=MS2 W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 90 0 1 {name=l57 sig_type=std_logic lab=FOLD_E}
+C {lab_pin.sym} 1280 90 0 1 {name=l57 sig_type=std_logic lab=FOLD_D}
 C {lab_pin.sym} 1240 120 0 0 {name=l58 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 1280 150 0 1 {name=l59 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 120 0 1 {name=l60 sig_type=std_logic lab=GND}
-T {4x boost into each fold} 1200 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 120 0 0 {name=MS2 W=8 L=4 nf=1 mult=1
+T {matched to MS1} 1200 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 120 0 0 {name=MS3 W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1600 90 0 1 {name=l61 sig_type=std_logic lab=FOLD_D}
+C {lab_pin.sym} 1600 90 0 1 {name=l61 sig_type=std_logic lab=BOOST_TAIL}
 C {lab_pin.sym} 1560 120 0 0 {name=l62 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 1600 150 0 1 {name=l63 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1600 120 0 1 {name=l64 sig_type=std_logic lab=GND}
-T {matched to MS1} 1520 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 120 0 0 {name=MS3 W=8 L=4 nf=1 mult=1
+T {equal tail boost keeps the offset flat} 1520 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 120 0 0 {name=MS4 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1920 90 0 1 {name=l65 sig_type=std_logic lab=BOOST_TAIL}
-C {lab_pin.sym} 1880 120 0 0 {name=l66 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 1920 150 0 1 {name=l67 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1920 120 0 1 {name=l68 sig_type=std_logic lab=GND}
-T {equal tail boost keeps the offset flat} 1840 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 380 0 0 {name=MS4 W=4 L=2 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1920 90 0 1 {name=l65 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1880 120 0 0 {name=l66 sig_type=std_logic lab=BOOST_TAIL}
+C {lab_pin.sym} 1920 150 0 1 {name=l67 sig_type=std_logic lab=BOOST_TAIL}
+C {lab_pin.sym} 1920 120 0 1 {name=l68 sig_type=std_logic lab=VIN}
+T {tail mirror diode} 1840 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 380 0 0 {name=MS5 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 350 0 1 {name=l69 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 280 380 0 0 {name=l70 sig_type=std_logic lab=BOOST_TAIL}
-C {lab_pin.sym} 320 410 0 1 {name=l71 sig_type=std_logic lab=BOOST_TAIL}
+C {lab_pin.sym} 320 410 0 1 {name=l71 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 380 0 1 {name=l72 sig_type=std_logic lab=VIN}
-T {tail mirror diode} 240 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 380 0 0 {name=MS5 W=4 L=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 640 350 0 1 {name=l73 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 600 380 0 0 {name=l74 sig_type=std_logic lab=BOOST_TAIL}
-C {lab_pin.sym} 640 410 0 1 {name=l75 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 640 380 0 1 {name=l76 sig_type=std_logic lab=VIN}
-T {tail boost} 560 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 380 0 0 {name=MS6 W=0.42 L=4 nf=1 mult=1
+T {tail boost} 240 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 380 0 0 {name=MS6 W=0.42 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 960 350 0 1 {name=l77 sig_type=std_logic lab=BOOST_TAIL}
-C {lab_pin.sym} 920 380 0 0 {name=l78 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 960 410 0 1 {name=l79 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 960 380 0 1 {name=l80 sig_type=std_logic lab=GND}
-T {about 20 nA keeps the tail mirror fast} 880 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 380 0 0 {name=MK1 W=4 L=1 nf=1 mult=1
+C {lab_pin.sym} 640 350 0 1 {name=l73 sig_type=std_logic lab=BOOST_TAIL}
+C {lab_pin.sym} 600 380 0 0 {name=l74 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 640 410 0 1 {name=l75 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 640 380 0 1 {name=l76 sig_type=std_logic lab=GND}
+T {about 20 nA keeps the tail mirror fast} 560 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 380 0 0 {name=MK1 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1280 350 0 1 {name=l81 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1240 380 0 0 {name=l82 sig_type=std_logic lab=CLAMP_HIGH}
-C {lab_pin.sym} 1280 410 0 1 {name=l83 sig_type=std_logic lab=CLAMP_HIGH}
-C {lab_pin.sym} 1280 380 0 1 {name=l84 sig_type=std_logic lab=VIN}
-T {first Vsg below VIN} 1200 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 380 0 0 {name=MK2 W=4 L=1 nf=1 mult=1
+C {lab_pin.sym} 960 350 0 1 {name=l77 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 920 380 0 0 {name=l78 sig_type=std_logic lab=CLAMP_HIGH}
+C {lab_pin.sym} 960 410 0 1 {name=l79 sig_type=std_logic lab=CLAMP_HIGH}
+C {lab_pin.sym} 960 380 0 1 {name=l80 sig_type=std_logic lab=VIN}
+T {first Vsg below VIN} 880 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 380 0 0 {name=MK2 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1600 350 0 1 {name=l85 sig_type=std_logic lab=CLAMP_HIGH}
-C {lab_pin.sym} 1560 380 0 0 {name=l86 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 1600 410 0 1 {name=l87 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 1600 380 0 1 {name=l88 sig_type=std_logic lab=CLAMP_HIGH}
-T {second Vsg} 1520 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 380 0 0 {name=MK3 W=1 L=4 nf=1 mult=1
+C {lab_pin.sym} 1280 350 0 1 {name=l81 sig_type=std_logic lab=CLAMP_HIGH}
+C {lab_pin.sym} 1240 380 0 0 {name=l82 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1280 410 0 1 {name=l83 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1280 380 0 1 {name=l84 sig_type=std_logic lab=CLAMP_HIGH}
+T {second Vsg} 1200 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 380 0 0 {name=MK3 W=1 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1920 350 0 1 {name=l89 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 1880 380 0 0 {name=l90 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1600 350 0 1 {name=l85 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1560 380 0 0 {name=l86 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1600 410 0 1 {name=l87 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1600 380 0 1 {name=l88 sig_type=std_logic lab=GND}
+T {50 nA through the stack} 1520 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 380 0 0 {name=MK4 W=1 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1920 350 0 1 {name=l89 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1880 380 0 0 {name=l90 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 1920 410 0 1 {name=l91 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1920 380 0 1 {name=l92 sig_type=std_logic lab=GND}
-T {50 nA through the stack} 1840 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 640 0 0 {name=MK4 W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 610 0 1 {name=l93 sig_type=std_logic lab=E}
-C {lab_pin.sym} 280 640 0 0 {name=l94 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 320 670 0 1 {name=l95 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 320 640 0 1 {name=l96 sig_type=std_logic lab=E}
-T {sinks E once it passes the clamp} 240 690 0 0 0.15 0.15 {}
-C {capa.sym} 620 640 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 620 610 0 1 {name=l97 sig_type=std_logic lab=E}
-C {lab_pin.sym} 620 670 0 1 {name=l98 sig_type=std_logic lab=GND}
-T {E runs to the buffer} 560 690 0 0 0.15 0.15 {}
-C {capa.sym} 940 640 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 940 610 0 1 {name=l99 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 940 670 0 1 {name=l100 sig_type=std_logic lab=GND}
-T {BOOST runs from the buffer} 880 690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1920 380 0 1 {name=l92 sig_type=std_logic lab=E}
+T {sinks E once it passes the clamp} 1840 430 0 0 0.15 0.15 {}
+C {capa.sym} 300 640 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 610 0 1 {name=l93 sig_type=std_logic lab=E}
+C {lab_pin.sym} 300 670 0 1 {name=l94 sig_type=std_logic lab=GND}
+T {E runs to the buffer} 240 690 0 0 0.15 0.15 {}
+C {capa.sym} 620 640 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 610 0 1 {name=l95 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 620 670 0 1 {name=l96 sig_type=std_logic lab=GND}
+T {BOOST runs from the buffer} 560 690 0 0 0.15 0.15 {}
