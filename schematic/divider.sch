@@ -7,7 +7,7 @@ E {}
 T {Feedback divider} 0 -360 0 0 0.5 0.5 {}
 T {Subthreshold diodes, each in its own well with bulk on source, so FB is SENSE/2 with no body effect} 0 -320 0 0 0.25 0.25 {}
 T {L = 8 keeps the string near 5 nA at tt and 35 nA at ff, 70 C} 260 -210 0 0 0.2 0.2 {}
-T {MIM pair holds FB at SENSE/2 above the diode pole. C2 is short of C1 by the amplifier's input} 260 -60 0 0 0.2 0.2 {}
+T {Equal MIM pair holds FB at SENSE/2 above the diode pole. The amplifier input adds only tens of fF} 260 -60 0 0 0.2 0.2 {}
 C {iopin.sym} 20 -260 0 0 {name=p1 lab=SENSE}
 C {iopin.sym} 20 -230 0 0 {name=p2 lab=FB}
 C {iopin.sym} 20 -200 0 0 {name=p3 lab=GND}
@@ -30,6 +30,6 @@ C {lab_pin.sym} 140 -10 0 1 {name=l8 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -160 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 1 {name=l9 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 220 -130 0 1 {name=l10 sig_type=std_logic lab=FB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -40 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -40 0 0 {name=C2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 -70 0 1 {name=l11 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 220 -10 0 1 {name=l12 sig_type=std_logic lab=GND}
