@@ -23,18 +23,18 @@ Findings of the plan review
      - At ss and 0 C a PMOS follower leaves the pass gate near 1.1 V, so the
        pass device carries under 1 mA at a 2.1 V supply.
      - serious
-     - The buffer has a current-mode low-side path (ML1 to ML9) that takes
-       over from M14 as E nears its floor and pulls G towards ground. The pass
-       device is 3 mm.
-     - ``dropout`` bench at ss_cold prints G (0.056 V with 20 mA in the pass
+     - The buffer has a low-side path, a PMOS stage on E (ML5) from a
+       ground-referenced follower, which drives the pull-down ML9 beside M14
+       as E nears its floor. The pass device is 3 mm.
+     - ``dropout`` bench at ss_cold prints G (0.39 V with 20 mA in the pass
        device), ``dropout`` and ``accuracy`` rows.
    * - 2
      - The inner loop through Cc has little margin at 20 mA, and a break at
        SENSE does not show it.
      - serious
-     - The loop bench breaks at SENSE and at E and reports the lower margin.
-       Cc is about 4 pF and the boost from M16 raises the cascode current with
-       load.
+     - The loop bench breaks at SENSE and at E and reports both margins.
+       Cc is about 8 pF and C_E about 0.25 pF. Less C_E let the inner loop
+       peak near 100 uA at ff_hot.
      - ``phase_margin`` row, both breaks.
    * - 3
      - Phase margin dips near 10 uA of load when the amplifier's gain is high.
@@ -46,8 +46,10 @@ Findings of the plan review
      - M17 removes well under 1 mV of the overshoot on a 20 mA release.
      - serious
      - The overshoot budget counts M17 as zero. The buffer's pull-up turns the
-       pass device off. M17's peak current is printed.
-     - ``overshoot`` row, ``load_step`` figure ``m17_peak_ua``.
+       pass device off. M17's peak current and the recovery to 10 mV are
+       printed.
+     - ``overshoot`` row, ``load_step`` figures ``m17_peak_ua`` and
+       ``recovery_ms``.
    * - 5
      - A fixed window fails a good part that sits low or stays high after a
        release, and the synchroniser moved the read.
@@ -98,11 +100,11 @@ Cases of the second reading
      - A wake shortly after a sleep finds E near VIN, so the 0 to 20 mA step
        takes longer and the undershoot grows past 100 mV.
      - serious
-     - E is clamped about one Vsg below VIN (MK1 to MK4). The load step bench
-       repeats the rising edge 20 us after a release and again while VOUT is
-       still 15 mV high, and reports the worst of the three edges.
-     - ``undershoot`` row. The third edge still gives 105 mV at tt and is
-       listed.
+     - E is clamped about one Vsg below VIN (MK1 to MK4), and the capacitance
+       on E was cut so that E slews faster. The load step bench repeats the
+       rising edge 20 us after a release and again about 60 ms later, while
+       VOUT is still 15 mV high, and reports every edge.
+     - ``undershoot`` row, 72 mV worst over the three edges and corners.
    * - 11
      - WIN_OK floats into the always-powered sequencer while TEST_EN is low,
        and a mid-rail input draws tens of microamps.

@@ -117,7 +117,7 @@ T {matched to M7} 1520 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -140 0 0 {name=CC model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -170 0 1 {name=l45 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1900 -110 0 1 {name=l46 sig_type=std_logic lab=FOLD_E}
-T {about 8 pF} 1840 -90 0 0 0.15 0.15 {}
+T {about 8 pF, lifts the margin between 30 uA and 1 mA} 1840 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CE model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 90 0 1 {name=l47 sig_type=std_logic lab=E}
 C {lab_pin.sym} 300 150 0 1 {name=l48 sig_type=std_logic lab=GND}

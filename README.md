@@ -25,31 +25,42 @@ sequencer tell the tester whether the loop recovers.
 Every figure below comes from `signoff run signoff/invarail.toml`, the run
 that `.ci/run` makes, on the schematic netlists with estimated wire loads. No
 layout is drawn yet, so no figure is extracted. The accuracy and window rows
-include 30 fixed-seed mismatch samples at each corner.
+include 30 fixed-seed mismatch samples at each corner. The corner tt is typical
+process at 3.3 V and 27 C, ss_cold is slow process with high resistors and
+capacitors at 2.1 V and 0 C, and ff_hot is fast process with low resistors
+and capacitors at 5.0 V and 70 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Ground current at no load, 3.3 V | at most 2 uA | 0.876 uA | | | met |
-| Ground current, stretch | at most 1 uA | 0.876 uA | | | met |
-| Dropout at 20 mA | at most 250 mV | 105.6 mV | 108.2 mV | 104.0 mV | met |
-| Phase margin, 0 to 20 mA | at least 45 deg | 18.8 deg | -101.1 deg | 25.9 deg | open |
-| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.16 dB | 13.4 dB | 0.16 dB | open |
-| Undershoot, 0 to 20 mA | at most 100 mV | 105.3 mV | 300.6 mV | 89.8 mV | open |
-| Overshoot, 20 mA to 0 | at most 60 mV | 32.2 mV | 26.2 mV | 30.8 mV | met on the schematic |
-| Output accuracy | 1.728 to 1.872 V | 1.718 to 1.898 V | 1.689 to 1.945 V | 1.740 to 1.879 V | open |
+| Ground current at no load, 3.3 V | at most 2 uA | 0.885 uA | | | met |
+| Ground current, stretch | at most 1 uA | 0.885 uA | | | met |
+| Dropout at 20 mA | at most 250 mV | 109.4 mV | 176.3 mV | 101.5 mV | met |
+| Phase margin, 0 to 20 mA | at least 45 deg | 30.8 deg | 5.5 deg | 37.7 deg | open |
+| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.04 dB | 0.08 dB | 0.04 dB | met |
+| Undershoot, 0 to 20 mA | at most 100 mV | 71.7 mV | 55.5 mV | 70.2 mV | met on the schematic |
+| Overshoot, 20 mA to 0 | at most 60 mV | 31.5 mV | 27.8 mV | 34.4 mV | met on the schematic |
+| Output accuracy | 1.728 to 1.872 V | 1.751 to 1.887 V | 1.738 to 1.919 V | 1.762 to 1.868 V | open |
 | Window half-width | 30 to 70 mV | 43.1 to 57.3 mV | 42.2 to 57.2 mV | 44.1 to 58.5 mV | met |
-| Supply rejection at 10 kHz, stretch | at least 40 dB | 37.8 dB | 28.8 dB | 46.2 dB | missed |
-| Regulation, whole circuit, typical | at most 4 % | 0.69 % | | | met |
-| Regulation, whole circuit | at most 4 % | 0.69 % | 2.35 % | 0.55 % | met |
-| Self-test on a good part | 1 | 1 | 0 | 1 | open |
-| Start-up settling | at most 1000 us | 532 us | 1302 us | 352 us | open |
+| Supply rejection at 10 kHz, stretch | at least 40 dB | 37.7 dB | 33.9 dB | 43.8 dB | missed |
+| Regulation, whole circuit, typical | at most 4 % | 0.61 % | | | met |
+| Regulation, whole circuit | at most 4 % | 0.61 % | 0.47 % | 1.83 % | met |
+| Self-test on a good part | 1 | 1 | 1 | 1 | met |
+| Start-up settling | at most 1000 us | 539 us | 893 us | 352 us | met |
+
+The project adds two rows of its own. The held middle tap of the window moves
+by at most 2 mV at the output across the LOAD_EN edge (0.18, 0.13 and 0.35 mV
+at tt, ss_cold and ff_hot), and WIN_OK stays below 100 mV while TEST_EN is low
+(under a nanovolt at every corner). The load step bench also prints M17's
+peak current (1.8 uA at tt) and the recovery to within 10 mV of the no-load
+output after a 20 mA release (106 ms at tt).
 
 The verdict of that run is SIGNOFF OPEN. Every row that is not met, and every
 part that is not built yet (the Verilog-A model, the sequencer bench and flow,
 the drawn cells and the planted faults), is listed with its reason in
-`signoff/pending`, which CI prints at the end. At ss_cold the buffer's
-low-side path sets the pass gate at nanoamperes, which is the cause of most of
-the open rows there. The design notes give the details.
+`signoff/pending`, which CI prints at the end. The open rows are the phase
+margin, which is lowest at ss_cold with no load and near 100 uA at the other
+corners, and the accuracy, where one mismatch sample leaves the window. The
+design notes give the details.
 
 ## Ports
 

@@ -1,9 +1,9 @@
 # Invarail design notes
 
-Each note below is a failure met while the first whole circuit was brought up
-at the typical corner, with its cause and the fix now in the sources. Figures
-come from `signoff sim signoff/invarail.toml BENCH --corner tt` on the
-schematic netlists unless a note names another corner.
+Each note below is a failure met while the first whole circuit was brought up,
+with its cause and the fix now in the sources. Figures come from
+`signoff sim signoff/invarail.toml BENCH --corner CORNER` on the schematic
+netlists, or from `signoff run signoff/invarail.toml` where a note says so.
 
 ## Pass device width was ignored
 
@@ -28,16 +28,101 @@ the same amount brought the load regulation back to a few millivolts.
 
 The first low-side path, a PMOS pair from the lower rail, could not pull G
 below about 1.03 V at ss, and at tt the dropout was 596 mV. A current-mode
-path (ML1 to ML7) now takes over from M14 as E nears its floor, and a second
-pull-down (ML8, ML9) beside M14 pulls G towards 0.3 V. The dropout is 106 mV
-at tt, and G is 0.056 V with the pass device carrying 20 mA at ss_cold.
+path with a 32 times PMOS mirror then took over from M14 as E neared its
+floor, which brought the dropout to 106 mV at tt.
+
+## Low-side path set G at nanoamperes
+
+At ss_cold the no-load pass gate must sit near 1.40 V, only 0.70 V below VIN,
+so E lies near 0.64 V. There the current-mode path still shared its reference
+with ML2, and its mirrors ran at a few nanoamperes. The path, not M12, set G,
+the buffer's gain from E to G read 75 dB, and its poles fell near the loop's
+crossover. The loop was unstable at light load, VOUT idled 40 mV high, the
+undershoot was 300 mV and the self-test failed.
+
+The path is now a PMOS stage (ML5) with its gate on E and its source on a
+follower (ML4) held one Vgs below a two-diode reference. Its current rises
+smoothly as E falls and drives ML8 and the 60 times pull-down ML9. The buffer
+peaking is under 0.1 dB at every corner. The reference needs about 2 V, so
+the path weakens as VIN falls, and the dropout at ss_cold rose from 108 to
+176 mV with G at 0.39 V and 20 mA in the pass device. At ss_cold and no load
+the path still holds G at under a nanoampere in ML5, which leaves 5.5 degrees
+of margin there. A narrower ML5 lifted that margin to 78 degrees but raised
+the dropout to 308 mV and the overshoot to 71 mV, so it was not kept.
+
+## Cascode stack too tall at 2.1 V
+
+At ss_cold the two-Vgs cascode bias needed 2.03 V, so M5 sat in triode and Cc
+loaded E directly. E slewed at about 20 mV/us and the undershoot stayed above
+300 mV even with a working buffer. One weak diode (MB2, 0.42/20) now sets the
+cascode gate and keeps M5 saturated.
+
+## Capacitance on E slowed the wake-up
+
+With 0.3 pF on E the three rising edges of the load step undershot by 96, 78
+and 108 mV at tt. The edge after a release starts with E at its clamp, and the
+extra 0.4 V of travel at the same slew cost the last 12 mV. E's capacitance
+set that slew, and removing it brought the edges to under 50 mV. Without it
+the inner loop through Cc peaked near 100 uA at ff_hot and the break at E
+read -64 degrees, so 0.25 pF is back, with Cc raised to about 8 pF. The worst
+undershoot is now 72 mV at tt, and the margin near 100 uA rose at every
+corner.
 
 ## Light-load ratchet with a large Cc
 
-With Cc of 5 pF or more the loop relaxed at light load together with the
-boost capacitor CB, and VOUT climbed in steps. Cc is now about 4 pF, which
-costs phase margin between 100 uA and 1 mA (18.6 degrees at 1 mA, SENSE
-break). That row is open.
+With 0.3 pF on E, a Cc of 5 pF or more let the loop relax at light load
+together with Cb, and VOUT climbed in steps. Cc was held at 4 pF until the
+capacitance on E was cut, which moved the inner loop's crossover. The
+quiescent bench, which fails on any drift of VOUT, passes with Cc at 8 pF.
+
+## Bias cell starved after a wake
+
+At ss_cold the 1 V fall of G on a 0 to 20 mA step coupled through Cb and the
+filter resistor into NB. The bias cell then drifted toward its zero-current
+state, the low-side reference collapsed with it, and VOUT sagged to 1.54 V
+under load. M17 now has its own gate bias, a 25 nA mirror from VOUT with only
+a gate on NB, so the kick lands on that diode and its 1 pF filter.
+
+## Divider capacitors set the wrong ratio
+
+The MIM capacitor on FB was made smaller than the one on SENSE to allow for
+the amplifier's input, but that input adds only tens of femtofarads. The
+capacitive ratio was 0.54, so during start-up the loop settled at 1.64 V until
+the subthreshold diodes corrected it, which took 1.3 ms at ss_cold. Equal
+capacitors bring the start-up to 893 us there.
+
+## Offset of the amplifier
+
+The mirror M7/M8 carries five times the input pair's current, so its
+threshold mismatch set most of the output's spread (22 mV sigma at tt over 30
+samples). At 4/4 the spread is 17 mV sigma. Widening the mirror at L = 2 kept
+the gain but cut the margin between 100 uA and 1 mA to 9 to 16 degrees, so
+the longer mirror was kept. Larger fold sinks and divider diodes changed the
+spread by under 1 mV.
+
+## AC benches found a false operating point
+
+With an ideal current sink as the load, the operating point of the loop and
+buffer benches at ss_cold and 1 mA settled with VOUT at -0.69 V, and no
+crossover was found. Both benches now load the output with a resistor set for
+each current at 1.8 V. The loop bench also wraps each phase into the range
+from -360 to 0 degrees, so that a loop that starts inverted reads as unstable
+instead of as a margin above 180 degrees.
+
+## Benches ignored the corner's supply
+
+The dropout and accuracy decks first set their supply to fixed values, so a
+corner's supply never reached them. The dropout sweep now starts at the
+corner's supply, and the accuracy deck runs the corner's supply and both ends
+of the line.
+
+## Third load edge was placed too early
+
+The load step bench first searched for the moment when VOUT was 15 mV high
+within 300 us of the second release. M17 and the divider drain 1 uF far more
+slowly, so the search found the third edge itself. The bench now runs a
+search of 200 ms, places the third edge at about 60 ms, and prints the
+recovery to 10 mV (86 to 106 ms).
 
 ## Bias rails kicked by the buffer
 
@@ -57,36 +142,3 @@ degrees. Each copy has its own supply and reference now.
 The schematic generator first placed the source of `pfet_g5v0d10v5` at the
 lower pin. The symbol's source is at (20, -30) and its drain at (20, 30), and
 `tools/draw_leaf.py` now follows that.
-
-## AC benches found a false operating point
-
-With an ideal current sink as the load, the operating point of the loop and
-buffer benches at ss_cold and 1 mA settled with VOUT at -0.69 V, and no
-crossover was found. Both benches now load the output with a resistor set for
-each current at 1.8 V, so that no solution with VOUT below ground exists. The
-loop bench also wraps each phase into the range from -360 to 0 degrees, so
-that a loop that starts inverted reads as unstable instead of as a margin
-above 180 degrees.
-
-## Dropout and accuracy ignored the corner's supply
-
-The dropout and accuracy decks first set their supply to fixed values, so a
-corner's supply never reached them. The dropout sweep now starts at the
-corner's supply, and the accuracy deck runs the corner's supply and both ends
-of the line.
-
-## Buffer at ss, 0 C and 2.1 V
-
-At ss_cold the no-load pass gate must sit near 1.40 V, only 0.70 V below VIN.
-E then lies near 0.64 V, where ML2 still shares the low-side reference, so
-the low-side path and not M12 sets G. Its mirrors run at a few nanoamperes
-there, and their poles fall near the loop's crossover. The buffer's
-closed-loop gain from E to G reads 75 dB instead of about 0 dB, the loop is
-unstable at light load, VOUT idles about 40 mV high, the undershoot is
-300 mV and the self-test fails. This is open.
-
-A single weak cascode diode (MB2 at 0.42/20 with a boost share into it) was
-tried to lower the fold nodes. It brought M5 out of triode but left E where
-the low-side path holds it, and the margin at ss_cold fell further, so the
-change was taken back. The fix has to give the low-side path a let-go point
-well below the no-load E at ss_cold, or sense G instead of E.
