@@ -112,7 +112,8 @@ Cases of the second reading
      - An always-powered pull-down (M4) holds WIN_OK low while TEST_EN is
        low.
      - ``quiescent`` bench loads WIN_OK with a kit flip-flop supplied from
-       VOUT, ``ground_current`` row, ``window`` figure ``win_ok_off_mv``.
+       VOUT, ``ground_current`` row, project row ``win_ok_off`` (at most
+       100 mV).
    * - 12
      - Half the distance between the trip points cancels any shift of the
        held tap, so charge injection goes unseen.
@@ -120,4 +121,5 @@ Cases of the second reading
      - The window bench reports the distance from the pre-hold VOUT to each
        trip point as its own half-width, takes the hold through a real
        LOAD_EN edge and prints the hold error.
-     - ``window_halfwidth`` row, ``window`` figure ``hold_error_mv``.
+     - ``window_halfwidth`` row on both trip points, project row
+       ``window_hold_error`` (at most 2 mV).
