@@ -15,11 +15,21 @@ Rload_en load_en 0 10k
 Iload vout 0 0
 
 .control
-* Sweep the load up from zero at the corner's supply (0 below) and at both ends of the line
-foreach supply 0 2.1 5.0
-  if $supply > 0
-    alter Vsupply dc = $supply
-  end
+* List the corner's supply and the ends of the line, each once
+op
+let corner = v(supply)
+set supplies = ( $&corner 2.1 5.0 )
+if abs(corner - 2.1) < 0.001
+  set supplies = ( $&corner 5.0 )
+end
+if abs(corner - 5.0) < 0.001
+  set supplies = ( $&corner 2.1 )
+end
+destroy all
+
+* Sweep the load up from zero at each supply
+foreach supply $supplies
+  alter Vsupply dc = $supply
   dc Iload 0 20m 1m
   meas dc vout_idle find v(vout) at=0
   meas dc vout_full find v(vout) at=20m

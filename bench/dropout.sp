@@ -24,7 +24,6 @@ dc Vsupply $supply_top 1.8 -5m
 * Find where VOUT has fallen 1 % below its value at the corner's supply
 meas dc vout_nominal find v(vout) at=$supply_top
 let limit = vout_nominal * 0.99
-meas dc supply_drop when v(vout)=$&limit fall=1
 meas dc gate_drop find v(xdut.g) when v(vout)=$&limit fall=1
 meas dc vin_drop find v(vin) when v(vout)=$&limit fall=1
 let dropout = (vin_drop - limit) * 1000

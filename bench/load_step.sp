@@ -65,9 +65,7 @@ tran 0.1u $third_stop 0 10u
 * Undershoot of each rising edge
 meas tran vout_idle find v(vout) at=49u
 meas tran low1 min v(vout) from=50u to=300u
-meas tran before2 find v(vout) at=319u
 meas tran low2 min v(vout) from=320u to=600u
-meas tran before3 find v(vout) at=$third_rise
 meas tran low3 min v(vout) from=$third_rise to=$third_stop
 let under1 = (vout_idle - low1) * 1000
 let under2 = (vout_idle - low2) * 1000
@@ -76,7 +74,7 @@ echo "undershoot_mv = $&under1"
 echo "undershoot_mv = $&under2"
 echo "undershoot_mv = $&under3"
 
-* Overshoot of the first release, M17 and the recovery to 10 mV
+* Overshoot of each release and M17's peak current
 meas tran vout_loaded find v(vout) at=299u
 meas tran high1 max v(vout) from=300u to=320u
 let over1 = (high1 - vout_loaded) * 1000

@@ -18,7 +18,6 @@ Rload_en load_en 0 10k
 * Sequencer input flop on WIN_OK, supplied from VOUT
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 Xinput 0 win_ok 0 0 0 vout vout sync_q sky130_fd_sc_hd__dfrtp_1
-Vinput_meter vout_logic vout 0
 
 .option method=gear
 .tran 20u 40m

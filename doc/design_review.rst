@@ -5,7 +5,8 @@ The plan was reviewed before design work began, and a second reading of the
 plan and the specification added three more cases. The table gives each
 finding with its failing case, its severity, the fix in the design and the
 bench or row that now covers it. Rows are named as in the specification's
-table, and benches as in the sign-off configuration.
+table, and benches as in the sign-off configuration. Figures come from
+``signoff run signoff/invarail.toml`` on the schematic netlists.
 
 Findings of the plan review
 ---------------------------

@@ -55,20 +55,18 @@ module sequencer_reset_tb;
   end
 
   // Count unknown outputs at every edge and output change
-  always @(negedge clk or posedge clk or low_load_en or low_test_done or low_test_pass) begin
-    #0;
-    if (low_armed && (^{low_load_en, low_test_done, low_test_pass}) === 1'bx) begin
+  task automatic count_unknown(input logic armed, input logic [2:0] outputs, input string copy);
+    if (armed && (^outputs) === 1'bx) begin
       unknown_outputs = unknown_outputs + 1;
-      $display("%0t: unknown output on the low-start sequencer", $time);
+      $display("%0t: unknown output on the %s sequencer", $time, copy);
     end
-  end
+  endtask
 
-  always @(negedge clk or posedge clk or high_load_en or high_test_done or high_test_pass) begin
+  always @(negedge clk or posedge clk or low_load_en or low_test_done or low_test_pass
+           or high_load_en or high_test_done or high_test_pass) begin
     #0;
-    if (high_armed && (^{high_load_en, high_test_done, high_test_pass}) === 1'bx) begin
-      unknown_outputs = unknown_outputs + 1;
-      $display("%0t: unknown output on the high-start sequencer", $time);
-    end
+    count_unknown(low_armed, {low_load_en, low_test_done, low_test_pass}, "low-start");
+    count_unknown(high_armed, {high_load_en, high_test_done, high_test_pass}, "high-start");
   end
 
   task automatic fail(input string message);
