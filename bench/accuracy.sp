@@ -27,14 +27,28 @@ if abs(corner - 5.0) < 0.001
 end
 destroy all
 
-* Sweep the load up from zero at each supply
+* Sweep the load from zero at each supply, finely through the light loads
 foreach supply $supplies
   alter Vsupply dc = $supply
-  dc Iload 0 20m 1m
-  meas dc vout_idle find v(vout) at=0
-  meas dc vout_full find v(vout) at=20m
-  echo "vout_v = $&vout_idle"
-  echo "vout_v = $&vout_full"
+  dc Iload 0 200u 2u
+  let high = vecmax(v(vout))
+  let low = vecmin(v(vout))
+  set light_high = $&high
+  set light_low = $&low
+  dc Iload 0 20m 200u
+  let high = vecmax(v(vout))
+  let low = vecmin(v(vout))
+
+  * Keep the extremes of both sweeps
+  if $light_high > high
+    let high = $light_high
+  end
+  if $light_low < low
+    let low = $light_low
+  end
+  echo "supply $supply V: VOUT from $&low to $&high V"
+  echo "vout_v = $&high"
+  echo "vout_v = $&low"
   destroy all
 end
 .endc

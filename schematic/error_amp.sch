@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Error amplifier} 0 -700 0 0 0.5 0.5 {}
-T {Placed by tools/draw_leaf.py from its device table. Edit the table and rerun it} 0 -650 0 0 0.25 0.25 {}
 C {iopin.sym} 20 -560 0 0 {name=p1 lab=VIN}
 C {iopin.sym} 20 -530 0 0 {name=p2 lab=GND}
 C {iopin.sym} 20 -500 0 0 {name=p3 lab=VREF}

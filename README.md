@@ -100,7 +100,7 @@ While you work on one block, run one bench at one corner, for example
 
 | Folder | Contents |
 |---|---|
-| `schematic/` | xschem leaf cells, and the device tables that `tools/draw_leaf.py` places for four of them |
+| `schematic/` | xschem leaf cells |
 | `netlist/` | Top cell `invarail`, which only wires the leaves |
 | `bench/` | ngspice decks, one for each bench of the sign-off configuration |
 | `rtl/` | Sequencer, its d_cosim wrapper and its reset testbench |
