@@ -41,7 +41,7 @@ C {lab_pin.sym} 920 -400 0 0 {name=l10 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 960 -370 0 1 {name=l11 sig_type=std_logic lab=FOLD_D}
 C {lab_pin.sym} 960 -400 0 1 {name=l12 sig_type=std_logic lab=VIN}
 T {matched to M1} 880 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -400 0 0 {name=M3 W=3 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -400 0 0 {name=M3 W=12 L=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -49,8 +49,8 @@ C {lab_pin.sym} 1280 -430 0 1 {name=l13 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 1240 -400 0 0 {name=l14 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1280 -370 0 1 {name=l15 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 -400 0 1 {name=l16 sig_type=std_logic lab=GND}
-T {150 nA, above the whole tail} 1200 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -400 0 0 {name=M4 W=3 L=4 nf=1 mult=1
+T {long and wide for matching, 180 nA} 1200 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -400 0 0 {name=M4 W=12 L=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 920 -140 0 0 {name=l34 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 960 -110 0 1 {name=l35 sig_type=std_logic lab=FOLD_D}
 C {lab_pin.sym} 960 -140 0 1 {name=l36 sig_type=std_logic lab=GND}
 T {matched to M5} 880 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -140 0 0 {name=M7 W=4 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -140 0 0 {name=M7 W=24 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -103,8 +103,8 @@ C {lab_pin.sym} 1280 -170 0 1 {name=l37 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1240 -140 0 0 {name=l38 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1280 -110 0 1 {name=l39 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1280 -140 0 1 {name=l40 sig_type=std_logic lab=VIN}
-T {16 um2, its mismatch sets most of the offset} 1200 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -140 0 0 {name=M8 W=4 L=4 nf=1 mult=1
+T {L=8 halves the Vds error of the mirror under boost} 1200 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -140 0 0 {name=M8 W=24 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -113,14 +113,14 @@ C {lab_pin.sym} 1560 -140 0 0 {name=l42 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1600 -140 0 1 {name=l44 sig_type=std_logic lab=VIN}
 T {matched to M7} 1520 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -140 0 0 {name=CC model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -140 0 0 {name=CC model=cap_mim_m3_1 W=90 L=90 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -170 0 1 {name=l45 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1900 -110 0 1 {name=l46 sig_type=std_logic lab=FOLD_E}
-T {about 8 pF, lifts the margin between 30 uA and 1 mA} 1840 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CE model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {about 16 pF, keeps the loop in the Miller regime from 30 uA} 1840 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CE model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 90 0 1 {name=l47 sig_type=std_logic lab=E}
 C {lab_pin.sym} 300 150 0 1 {name=l48 sig_type=std_logic lab=GND}
-T {about 0.25 pF, damps the inner loop near 100 uA} 240 170 0 0 0.15 0.15 {}
+T {about 0.4 pF, holds the inner loop below the gate pole at 1 mA} 240 170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=MD W=2 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,7 +130,7 @@ C {lab_pin.sym} 600 120 0 0 {name=l50 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 640 150 0 1 {name=l51 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 640 120 0 1 {name=l52 sig_type=std_logic lab=GND}
 T {takes the buffer sense current} 560 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 120 0 0 {name=MS1 W=8 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 120 0 0 {name=MS1 W=48 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -138,8 +138,8 @@ C {lab_pin.sym} 960 90 0 1 {name=l53 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 920 120 0 0 {name=l54 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 960 150 0 1 {name=l55 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 960 120 0 1 {name=l56 sig_type=std_logic lab=GND}
-T {4x boost into each fold} 880 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 120 0 0 {name=MS2 W=8 L=4 nf=1 mult=1
+T {24x boost, raises the cascode's gm for the inner loop at 20 mA} 880 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 120 0 0 {name=MS2 W=48 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1240 120 0 0 {name=l58 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 1280 150 0 1 {name=l59 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 120 0 1 {name=l60 sig_type=std_logic lab=GND}
 T {matched to MS1} 1200 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 120 0 0 {name=MS3 W=8 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 120 0 0 {name=MS3 W=24 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -156,8 +156,8 @@ C {lab_pin.sym} 1600 90 0 1 {name=l61 sig_type=std_logic lab=BOOST_TAIL}
 C {lab_pin.sym} 1560 120 0 0 {name=l62 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 1600 150 0 1 {name=l63 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1600 120 0 1 {name=l64 sig_type=std_logic lab=GND}
-T {equal tail boost keeps the offset flat} 1520 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 120 0 0 {name=MS4 W=4 L=2 nf=1 mult=1
+T {12x tail boost keeps the fold-to-tail ratio and the offset flat} 1520 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 120 0 0 {name=MS4 W=8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1880 120 0 0 {name=l66 sig_type=std_logic lab=BOOST_TAIL}
 C {lab_pin.sym} 1920 150 0 1 {name=l67 sig_type=std_logic lab=BOOST_TAIL}
 C {lab_pin.sym} 1920 120 0 1 {name=l68 sig_type=std_logic lab=VIN}
 T {tail mirror diode} 1840 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 380 0 0 {name=MS5 W=4 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 380 0 0 {name=MS5 W=8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -175,15 +175,6 @@ C {lab_pin.sym} 280 380 0 0 {name=l70 sig_type=std_logic lab=BOOST_TAIL}
 C {lab_pin.sym} 320 410 0 1 {name=l71 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 380 0 1 {name=l72 sig_type=std_logic lab=VIN}
 T {tail boost} 240 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 380 0 0 {name=MS6 W=0.42 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 640 350 0 1 {name=l73 sig_type=std_logic lab=BOOST_TAIL}
-C {lab_pin.sym} 600 380 0 0 {name=l74 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 640 410 0 1 {name=l75 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 640 380 0 1 {name=l76 sig_type=std_logic lab=GND}
-T {about 20 nA keeps the tail mirror fast} 560 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 380 0 0 {name=MK1 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -228,3 +219,7 @@ C {capa.sym} 620 640 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic 
 C {lab_pin.sym} 620 610 0 1 {name=l95 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 620 670 0 1 {name=l96 sig_type=std_logic lab=GND}
 T {BOOST runs from the buffer} 560 690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 900 0 0 {name=CB model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 870 0 1 {name=l200 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 1580 930 0 1 {name=l201 sig_type=std_logic lab=GND}
+T {about 10 pF, filters the boost, whose path through Cc cost 30 deg near 100 uA} 1520 950 0 0 0.15 0.15 {}
