@@ -1,14 +1,15 @@
 # Invarail build
 
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS     := bias error_amp buffer pass_device overshoot divider window_comparator test_load
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIG    := signoff/invarail.toml
 
-.PHONY: all netlist rtl test function signoff clean
+.PHONY: all netlist rtl layout layout-images test function signoff clean
 
-all: netlist rtl function
+all: netlist rtl layout function
 
 # Netlist each leaf cell as a subcircuit
 netlist: $(NETLISTS)
@@ -24,8 +25,26 @@ build/netlist/%.spice: schematic/%.sch
 rtl:
 	@$(MAKE) -s -C rtl
 
+# Draw each cell from its Magic script
+# Every script runs on each call, since a patched script in a copied tree may look older than its GDS.
+layout:
+	@mkdir -p build/layout
+	@for script in layout/*.tcl; do \
+	  cell=$$(basename $$script .tcl); \
+	  echo "layout $$cell"; \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$script </dev/null >build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { echo "layout $$cell failed"; cat build/layout/$$cell.log; exit 1; }; \
+	done
+
+# Render each drawn cell for the documents
+layout-images: layout
+	@for gds in build/layout/*.gds; do \
+	  klayout -zz -r layout/render.py -rd gds=$$gds -rd png=doc/$$(basename $$gds .gds)_layout.png; \
+	done
+
 # Run the whole circuit at the typical corner
-function: netlist rtl
+function: netlist rtl layout
 	signoff sim $(CONFIG) function --corner tt
 
 test:

@@ -67,7 +67,3 @@ C {lab_pin.sym} 600 -140 0 0 {name=l25 sig_type=std_logic lab=FILTER}
 C {lab_pin.sym} 640 -110 0 1 {name=l26 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 640 -140 0 1 {name=l27 sig_type=std_logic lab=GND}
 T {diode, M17 is six times wider} 560 -90 0 0 0.15 0.15 {}
-C {capa.sym} 940 -140 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 940 -170 0 1 {name=l28 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 940 -110 0 1 {name=l29 sig_type=std_logic lab=GND}
-T {drain routing} 880 -90 0 0 0.15 0.15 {}

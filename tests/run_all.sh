@@ -4,8 +4,9 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # Build from source
-echo "== build netlists and logic"
+echo "== build netlists, logic and layouts"
 make -s netlist rtl
+make -s layout
 
 # Project tests
 echo "== pytest"

@@ -23,8 +23,10 @@ sequencer tell the tester whether the loop recovers.
 ## Results
 
 Every figure below comes from `signoff run signoff/invarail.toml`, the run
-that `.ci/run` makes, on the schematic netlists with estimated wire loads. No
-layout is drawn yet, so no figure is extracted. The accuracy and window rows
+that `.ci/run` makes. The overshoot network is simulated from its extracted
+layout, and every other block from its schematic netlist with estimated wire
+loads, so the undershoot and overshoot rows are still met on the schematic
+only. The accuracy and window rows
 include 30 fixed-seed mismatch samples at each corner. The corner tt is typical
 process at 3.3 V and 27 C, ss_cold is slow process with high resistors and
 capacitors at 2.1 V and 0 C, and ff_hot is fast process with low resistors
@@ -35,15 +37,15 @@ and capacitors at 5.0 V and 70 C.
 | Ground current at no load, 3.3 V | at most 2 uA | 0.885 uA | | | met |
 | Ground current, stretch | at most 1 uA | 0.885 uA | | | met |
 | Dropout at 20 mA | at most 250 mV | 109.4 mV | 176.3 mV | 101.5 mV | met |
-| Phase margin, 0 to 20 mA | at least 45 deg | 30.8 deg | 5.5 deg | 37.7 deg | open |
+| Phase margin, 0 to 20 mA | at least 45 deg | 30.7 deg | 5.6 deg | 37.7 deg | open |
 | Buffer peaking, 0 to 20 mA | at most 3 dB | 0.04 dB | 0.08 dB | 0.04 dB | met |
 | Undershoot, 0 to 20 mA | at most 100 mV | 71.7 mV | 55.5 mV | 70.2 mV | met on the schematic |
-| Overshoot, 20 mA to 0 | at most 60 mV | 31.5 mV | 27.8 mV | 34.4 mV | met on the schematic |
-| Output accuracy | 1.728 to 1.872 V | 1.751 to 1.887 V | 1.738 to 1.919 V | 1.762 to 1.868 V | open |
+| Overshoot, 20 mA to 0 | at most 60 mV | 31.5 mV | 27.9 mV | 34.5 mV | met on the schematic |
+| Output accuracy | 1.728 to 1.872 V | 1.751 to 1.887 V | 1.738 to 1.919 V | 1.761 to 1.869 V | open |
 | Window half-width | 30 to 70 mV | 43.1 to 57.3 mV | 42.2 to 57.2 mV | 44.1 to 58.5 mV | met |
 | Supply rejection at 10 kHz, stretch | at least 40 dB | 37.7 dB | 33.9 dB | 43.8 dB | missed |
 | Regulation, whole circuit, typical | at most 4 % | 0.61 % | | | met |
-| Regulation, whole circuit | at most 4 % | 0.61 % | 0.47 % | 1.83 % | met |
+| Regulation, whole circuit | at most 4 % | 0.61 % | 0.47 % | 1.84 % | met |
 | Self-test on a good part | 1 | 1 | 1 | 1 | met |
 | Start-up settling | at most 1000 us | 539 us | 893 us | 352 us | met |
 
@@ -56,7 +58,8 @@ output after a 20 mA release (106 ms at tt).
 
 The verdict of that run is SIGNOFF OPEN. Every row that is not met, and every
 part that is not built yet (the Verilog-A model, the sequencer bench and flow,
-the drawn cells and the planted faults), is listed with its reason in
+the layouts of the error amplifier and the buffer, and the planted circuit and
+logic faults), is listed with its reason in
 `signoff/pending`, which CI prints at the end. The open rows are the phase
 margin, which is lowest at ss_cold with no load and near 100 uA at the other
 corners, and the accuracy, where one mismatch sample leaves the window. The
@@ -80,16 +83,49 @@ The sequencer runs on the tester clock, raises LOAD_EN after 64 cycles of
 bleed, captures WIN_OK on the 16th clock edge after that, and raises test_done
 two edges later with test_pass.
 
+## Drawn cells
+
+The overshoot network is drawn by `layout/overshoot.tcl`, a Magic script that
+places the kit's device generators and draws its own wires. The MIM
+capacitors sit on the left with CF below CB. Rb is one snake of 40 segments
+of 50 um in its own ring of p taps. M17, M20 beside it in the same
+orientation, and M18 form a row in a ring of p taps tied to GND. The mirror
+pair MP19 and MP18 sits side by side above that row, in an n well whose ring
+is tied to VOUT. Every source, drain and used gate is brought up to metal 2
+by a via on its contact, the nets between blocks run in rows of metal 3 under
+the cell, and the capacitor plates come down to those rows on metal 4. The
+ports GND, G, VOUT and NB and the probed net SENSE_GATE are labelled in the
+top cell.
+
+![Overshoot network layout](doc/overshoot_layout.png)
+
+`signoff/invarail.toml` simulates the extraction of this layout in place of
+the schematic, which has no wire load of its own any more.
+`signoff/overshoot.toml` signs the cell off alone with DRC, LVS and its own
+discharge bench. That bench holds VOUT at 1.8 V, feeds NB from a unit diode at
+50 nA, and raises G by 0.3 V in 1 us through 10 kOhm, as on a 20 mA release.
+The figures below are extracted.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| M17 standing current | 100 to 250 nA | 145.61 nA | 192.19 nA | 116.08 nA | met |
+| M17 peak current | at least 1.5 uA | 2.8498 uA | 3.6782 uA | 2.0516 uA | met |
+
+The planted layout fault routes FILTER to the drain of MP18 instead of MP19,
+and LVS catches it.
+
 ## Building and testing
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog,
-Verilator, Python 3 with pytest, and the sign-off command `signoff`. The
-project does not contain or change `signoff`. Its last line is the verdict,
-and only SIGNOFF PASS is signed off.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout,
+Icarus Verilog, Verilator, Python 3 with pytest, and the sign-off command
+`signoff`. The project does not contain or change `signoff`. Its last line is
+the verdict, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells, builds the sequencer for d_cosim and runs the whole-circuit function bench at tt |
+| `make` | Netlists the leaf cells, builds the sequencer for d_cosim, draws the layouts and runs the whole-circuit function bench at tt |
+| `make layout` | Runs each script in `layout/` in Magic and writes its GDS to `build/layout/` |
+| `make layout-images` | Draws the layouts and renders each GDS with KLayout into `doc/` |
 | `make test` | Runs the tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `.ci/run` | Installs what the tests use and runs `make test`, also from an empty HOME |
 
@@ -102,8 +138,9 @@ While you work on one block, run one bench at one corner, for example
 |---|---|
 | `schematic/` | xschem leaf cells |
 | `netlist/` | Top cell `invarail`, which only wires the leaves |
-| `bench/` | ngspice decks, one for each bench of the sign-off configuration |
+| `bench/` | ngspice decks, one for each bench of the sign-off configurations, with the block benches in `bench/blocks/` |
+| `layout/` | Magic Tcl scripts that draw the drawn cells with the kit's device generators, and the KLayout script for their pictures |
 | `rtl/` | Sequencer, its d_cosim wrapper and its reset testbench |
-| `tests/` | pytest tests and their cases |
-| `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `tests/` | pytest tests, their cases and the planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configurations, the copy of the locked limits and the pending list |
+| `doc/` | Design review table, design notes and layout pictures |

@@ -1,9 +1,11 @@
 # Invarail design notes
 
-Each note below is a failure met while the first whole circuit was brought up,
-with its cause and the fix now in the sources. Figures come from
-`signoff sim signoff/invarail.toml BENCH --corner CORNER` on the schematic
-netlists, or from `signoff run signoff/invarail.toml` where a note says so.
+Each note below is a failure met while the first whole circuit was brought up
+or a cell was drawn, with its cause and the fix now in the sources. Figures
+come from `signoff sim signoff/invarail.toml BENCH --corner CORNER` on the
+schematic netlists, or from `signoff run signoff/invarail.toml` where a note
+says so. The layout notes come from `signoff run signoff/overshoot.toml` and
+Magic's own DRC.
 
 ## Pass device width was ignored
 
@@ -142,3 +144,25 @@ degrees. Each copy has its own supply and reference now.
 The schematic generator first placed the source of `pfet_g5v0d10v5` at the
 lower pin. The symbol's source is at (20, -30) and its drain at (20, 30), and
 `tools/draw_leaf.py` now follows that.
+
+## Device generators misread micron units
+
+With `units microns` set, the kit's MOS generator reported three contacts
+narrower than 0.17 um, because the generators and the kit's via procedures
+read their own box sizes in Magic's internal units. The layout script keeps
+the internal units and writes every coordinate with an `um` suffix, and the
+generated devices then extract with the schematic's sizes.
+
+## Contacts crowded at the guard ring corners
+
+With metal 1 on all four sides of a guard ring, the contact rows of two sides
+met at each corner and Magic reported mcon spacing and metal 1 width errors
+there. Only the bottom and top sides of each ring now carry contacts and
+metal 1, and every wire that crosses a ring does so on metal 2.
+
+## Thick-oxide marker too close at the NMOS ring
+
+With 1.3 um between the NMOS row and its guard ring, the thick-oxide marker
+around the devices and the one around the ring's taps stood less than 0.7 um
+apart, and KLayout reported hvi.2a at both ends of the row. The ring is now
+2 um clear of the row at each end.
