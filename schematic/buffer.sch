@@ -21,7 +21,7 @@ C {lab_pin.sym} 280 -400 0 0 {name=l2 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 320 -370 0 1 {name=l3 sig_type=std_logic lab=G}
 C {lab_pin.sym} 320 -400 0 1 {name=l4 sig_type=std_logic lab=VIN}
 T {100 nA idle pull-up} 240 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -400 0 0 {name=M15 W=6 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -400 0 0 {name=M15 W=3 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 640 -430 0 1 {name=l5 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 600 -400 0 0 {name=l6 sig_type=std_logic lab=G}
 C {lab_pin.sym} 640 -370 0 1 {name=l7 sig_type=std_logic lab=G}
 C {lab_pin.sym} 640 -400 0 1 {name=l8 sig_type=std_logic lab=VIN}
-T {1/500 copy of the pass device, its current sets the gate pole at 1 mA} 560 -350 0 0 0.15 0.15 {}
+T {1/1000 copy of the pass device} 560 -350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 -400 0 0 {name=M16 W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

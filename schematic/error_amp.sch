@@ -117,10 +117,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -140 0 0 {name=CC model=cap_mim_m3_1 W=90
 C {lab_pin.sym} 1900 -170 0 1 {name=l45 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1900 -110 0 1 {name=l46 sig_type=std_logic lab=FOLD_E}
 T {about 16 pF, keeps the loop in the Miller regime from 30 uA} 1840 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CE model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CE model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 90 0 1 {name=l47 sig_type=std_logic lab=E}
 C {lab_pin.sym} 300 150 0 1 {name=l48 sig_type=std_logic lab=GND}
-T {about 0.4 pF, holds the inner loop below the gate pole at 1 mA} 240 170 0 0 0.15 0.15 {}
+T {about 0.65 pF, holds the inner loop below the gate pole from 1 to 5 mA} 240 170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=MD W=2 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
