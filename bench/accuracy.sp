@@ -30,12 +30,12 @@ destroy all
 * Sweep the load from zero at each supply, finely through the light loads
 foreach supply $supplies
   alter Vsupply dc = $supply
-  dc Iload 0 200u 2u
+  dc Iload 0 200u 10u
   let high = vecmax(v(vout))
   let low = vecmin(v(vout))
   set light_high = $&high
   set light_low = $&low
-  dc Iload 0 20m 200u
+  dc Iload 0 20m 500u
   let high = vecmax(v(vout))
   let low = vecmin(v(vout))
 

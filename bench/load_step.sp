@@ -40,7 +40,16 @@ Xreplica replica_d replica_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=3 L=4 nf=1 ad
 tran 10u 200m 0 10u
 meas tran vout_idle find v(vout) at=49u
 let high = vout_idle + 0.015
+let when15 = -1
 meas tran when15 when v(vout)=$&high fall=1 from=601u
+
+* Wake at half the overshoot instead when the release never lifts VOUT by 15 mV
+if when15 < 0
+  meas tran top2 max v(vout) from=600u to=2m
+  let high = (vout_idle + top2) / 2
+  meas tran when15 when v(vout)=$&high fall=1 from=601u
+  echo "VOUT rose only $&top2 V after the release, so the third edge comes at half the overshoot"
+end
 let third_end = when15 + 300u
 set third_rise = $&when15
 set third_stop = $&third_end
