@@ -141,9 +141,14 @@ degrees. Each copy has its own supply and reference now.
 
 ## Pin map of the PMOS symbol
 
-The schematic generator first placed the source of `pfet_g5v0d10v5` at the
-lower pin. The symbol's source is at (20, -30) and its drain at (20, 30), and
-`tools/draw_leaf.py` now follows that.
+The first schematics placed the source of `pfet_g5v0d10v5` at the lower pin.
+The symbol's source is at (20, -30) and its drain at (20, 30).
+
+## Sizes kept twice
+
+The first schematics were written by a script from device tables, so every
+size lived in two places and the .sch was not the source. The script and the
+tables are gone, and each size and its reason now live only in the .sch.
 
 ## Device generators misread micron units
 
