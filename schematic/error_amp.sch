@@ -77,7 +77,7 @@ C {lab_pin.sym} 280 -140 0 0 {name=l26 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 320 -110 0 1 {name=l27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 320 -140 0 1 {name=l28 sig_type=std_logic lab=GND}
 T {one weak diode keeps M5 saturated at 2.1 V} 240 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -140 0 0 {name=M5 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -140 0 0 {name=M5 W=8 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -85,8 +85,8 @@ C {lab_pin.sym} 640 -170 0 1 {name=l29 sig_type=std_logic lab=E}
 C {lab_pin.sym} 600 -140 0 0 {name=l30 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 640 -110 0 1 {name=l31 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 640 -140 0 1 {name=l32 sig_type=std_logic lab=GND}
-T {Cc enters at its source} 560 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=M6 W=4 L=1 nf=1 mult=1
+T {Cc enters at its source, W=8 keeps E low at 4 uA for the dropout} 560 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=M6 W=8 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
