@@ -3,8 +3,7 @@ Invarail output accuracy over line and load
 .include "$ROOT/netlist/invarail.spice"
 
 * Supply and reference through their source impedances
-.param line={vdd}
-Vsupply supply 0 {line}
+Vsupply supply 0 {vdd}
 Rsupply supply vin 1
 Vreference reference 0 {vref}
 Rreference reference vref 1k
@@ -13,11 +12,8 @@ Rreference reference vref 1k
 Xdut vin vout vout 0 vref test_en load_en win_ok invarail
 Rtest_en test_en 0 10k
 Rload_en load_en 0 10k
-* The load is a resistor set for each current at 1.8 V. A DC sweep of a
-* current sink converged at some points only through ngspice's transient
-* fallback, which left VOUT on an unsettled state up to 290 mV high.
-.param load=0
-Rload vout 0 {1.8/max(load, 1n)}
+* The load is a resistor for 0, 1, 3, 10 ... 20 mA at 1.8 V
+Rload vout 0 1.8G
 
 .control
 * List the corner's supply and the ends of the line, each once
@@ -32,14 +28,16 @@ if abs(corner - 5.0) < 0.001
 end
 destroy all
 
-* Step the load through each decade at each supply and keep the extremes
+* Step the load through each decade at each supply and keep the extremes.
+* Each point starts from the one before, as a DC sweep would, because a
+* fresh operating point at ff and 2.1 V needed ngspice's 10 us transient
+* fallback, which leaves VOUT unsettled on 1 uF.
 foreach supply $supplies
+  alter Vsupply dc = $supply
   set high = 0
   set low = 10
-  foreach current 0 1u 3u 10u 30u 100u 300u 1m 3m 10m 20m
-    alterparam line = $supply
-    alterparam load = $current
-    reset
+  foreach resistance 1.8G 1.8Meg 600k 180k 60k 18k 6k 1.8k 600 180 90
+    alter Rload resistance = $resistance
     op
     let out = v(vout)
     if out > $high

@@ -171,3 +171,85 @@ With 1.3 um between the NMOS row and its guard ring, the thick-oxide marker
 around the devices and the one around the ring's taps stood less than 0.7 um
 apart, and KLayout reported hvi.2a at both ends of the row. The ring is now
 2 um clear of the row at each end.
+
+## Pole at E did not follow the load
+
+The crossover at SENSE rose with the pass device's gm, while the amplifier's
+pole at E stayed near 2 to 3 kHz, because the boost from BOOST was only
+1/28000 of the load. Margins fell to 31 to 44 degrees between 10 uA and
+1 mA at tt, and to 38 degrees at ss_cold and 1 mA on the break at E. Three
+direct attempts failed, each run as the loop bench rendered for the three
+corners and simulated with ngspice outside sign-off.
+
+1. A stronger boost into the tail and the folds (M16 as large as M15, so
+   BOOST was 1/1000 of the load) cut the margin at tt to 7 degrees at 3 uA
+   and below zero at 10 uA.
+2. A boost into the folds alone gave erratic margins on the break at E and
+   pulled VOUT down by up to 120 mV at 20 mA, from the mirror's Vds error
+   at several microamperes.
+3. A cascoded mirror removed that error but raised the gain, and the margin
+   at tt and no load fell to 14 degrees.
+
+The cause was the boost's own path. A change of BOOST moves both fold nodes,
+and the mirror cancels it at low frequency. FOLD_E also carries Cc, so where
+Cc's admittance competes with gm(M5) the two sides no longer cancel, and a
+local loop from G through M16, BOOST and the folds to E forms, with a gain of
+about (fold boost / I(M5)) x (Cc / C_E). With M16 cut to L=20, which removes
+the boost, the margins from 10 uA to 100 uA rose from 41 to 48 degrees to 65
+to 73 degrees at tt and ss_cold, while the break at E fell to 33 to 45 degrees
+at 5 and 20 mA, where the inner loop needs gm(M5) near 40 uS.
+
+The fix keeps the boost at DC and removes its path at the loop's
+frequencies. CB (10 pF) on the diode MD makes a pole that follows the load.
+MS1 and MS2 put 24 times BOOST into each fold, for gm(M5) of 20 to 45 uS at
+5 and 20 mA, and MS3 puts 12 times BOOST into the tail, so the fold-to-tail
+ratio stays near its idle value and the load regulation stays under 10 mV at
+tt. Cc rose to 16 pF, which keeps the loop in the Miller regime from 30 uA,
+and CE to 0.65 pF, which holds the inner loop below the gate pole at ss_cold
+between 1 and 5 mA. The pole table below compares the first circuit with this
+one.
+
+## Offset of the folded cascode
+
+Sample 13 at ss_cold sat 61 mV high at FB. The fold sinks M3/M4 (W=3 L=4)
+carried four times the input pair's current in weak inversion, so their
+mismatch reached the input multiplied by gm3/gm1. They are now W=12 L=16, and
+the mirror M7/M8 is W=24 L=8, which also halves the mirror's Vds error under
+boost. Over 30 samples `signoff sim signoff/invarail.toml accuracy` gave 1.767
+to 1.833 V at tt (sigma 11.9 mV, against 17 mV before) and 1.757 to 1.842 V at
+ss_cold, on the schematic before the cascodes were widened.
+
+## Accuracy sweep lands on false states at ff_hot and 2.1 V
+
+At ff, 70 C and 2.1 V, the operating point of about a third of the mismatch
+samples fails by Newton, gmin and source stepping at one or two loads, and
+ngspice's 10 us transient fallback leaves VOUT up to 290 mV high, on a state
+that only M17 would discharge from 1 uF. Three attempts did not remove it.
+
+1. A DC sweep of a current sink with itl2 raised from 50 to 200 still gave
+   false points. With itl2 at 1000 sample 12 came out right, but at two
+   minutes a sample.
+2. Resistor loads with a fresh operating point at each, and then with each
+   point started from the one before, gave the same false points.
+3. A fallback transient of 5 ms instead of 10 us started from the full
+   supply and landed on the start-up overshoot near 2.08 V.
+
+A start-up transient of sample 12 at ff, 70 C and 2.1 V with the start-up
+bench settles at 1.825 V, so the state is the simulator's and not the
+circuit's. The accuracy row stays open at ff_hot until the bench finds the
+settled state there.
+
+## Dropout lost to the boosted cascode
+
+With up to 4 uA in M5 under boost, M5's Vdsat raised the floor of E, the
+low-side path could not take G below 0.53 V, and the dropout at ss_cold rose
+from 176 to 241 mV (251 mV at ss, 0 C and 5 V). Widening M5/M6 from 4 to 8 um
+brought it back to 222 mV at ss_cold. A width of 16 um gave 210 mV but cost 7
+degrees on the break at E at ss_cold and 5 mA.
+
+## Third load edge never placed at ff_hot
+
+With the smaller overshoot of the new loop, VOUT at ff_hot never rose 15 mV
+above its settled no-load value after the second release, and the search
+for the third edge failed. The bench now places the third edge at half the
+overshoot when that happens, and says so in its log.
