@@ -64,7 +64,7 @@ Rlow4 low4 0 10k
 
 .control
 * Combine both injections into the loop gain at each break
-foreach current 0 1u 3u 10u 30u 100u 1m 5m 20m
+foreach current 0 1u 3u 10u 30u 100u 1m 2m 5m 10m 20m
   alterparam load = $current
   reset
   ac dec 20 1 100Meg
