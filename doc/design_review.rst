@@ -2,7 +2,10 @@ Invarail design review
 ======================
 
 The plan was reviewed before design work began, and a second reading of the
-plan and the specification added three more cases. The table gives each
+plan and the specification added three more cases. The first whole circuit
+was then read as netlists and probed with AC and DC runs of the loop, and the
+amplifier's new load-tracking bias, a change of the architecture, was
+reviewed again from the specification and the changed plan alone. The table gives each
 finding with its failing case, its severity, the fix in the design and the
 bench or row that now covers it. Rows are named as in the specification's
 table, and benches as in the sign-off configuration. Figures come from
@@ -124,3 +127,104 @@ Cases of the second reading
        LOAD_EN edge and prints the hold error.
      - ``window_halfwidth`` row on both trip points, project row
        ``window_hold_error`` (at most 2 mV).
+
+Findings on the first whole circuit
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The amplifier's pole at E stays near 2 to 3 kHz while the crossover
+       rises with load, so the margin falls to 31 degrees at 100 uA at tt.
+     - serious
+     - A load-tracking boost of the folds (24 times BOOST) and the tail
+       (12 times), filtered by CB so that its own path through Cc does not
+       reach the loop, with Cc at 16 pF and CE at 0.65 pF.
+     - ``phase_margin`` row, both breaks, 11 loads, every corner.
+   * - 14
+     - At ss_cold and light load the low-side path, not M12, holds G, and
+       the buffer's gain and pole set a 5.5 degree margin.
+     - serious
+     - Open. The new amplifier lifts the margin there to 56 degrees, but the
+       path still owns G. A buffer that keeps it off cost 37 degrees at
+       30 uA with the new amplifier and was not kept.
+     - ``phase_margin`` row at ss_cold, pending item
+       ``buffer_low_side_path``.
+   * - 15
+     - Mismatch sample 13 sits 61 mV high at FB at ss_cold, a real offset
+       from fold sinks and a mirror with four times the pair's gm.
+     - serious
+     - Fold sinks W=12 L=16 and mirror W=24 L=8. The spread at tt fell from
+       17 to 12 mV sigma.
+     - ``accuracy`` row, 30 samples (still open at 2.1 V, where the
+       operating point lands on false states).
+   * - 16
+     - The accuracy bench printed only the ends of its load sweep.
+     - moderate
+     - It prints the highest and lowest VOUT over 11 loads from 0 to 20 mA at
+       each supply.
+     - ``accuracy`` row.
+   * - 17
+     - Schematics were written from device tables, so every size lived twice.
+     - moderate
+     - The writer and the tables are deleted, and the .sch files are the
+       sources.
+     - Reading of ``schematic/``.
+   * - 18
+     - The loop-wiring test's second case could never fail.
+     - moderate
+     - A swapped net and an extra port now go through the real comparison
+       and must fail it.
+     - ``tests/test_loop_split.py``.
+
+Review of the load-tracking bias
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - CB makes the boost arrive 20 to 36 us after a 0 to 20 mA edge, and
+       until then M5 runs at its standing current, below what the inner loop
+       needs at 20 mA.
+     - moderate
+     - None yet. The load step bench runs through this window on every
+       edge, and the undershoot stays within its limit at every corner. The
+       waveform after the edge was not inspected for ringing.
+     - ``undershoot`` row, ``load_step`` bench.
+   * - 20
+     - M16 sees only about 0.1 V of Vsd under MLIMIT, so the sense ratio
+       falls as VIN rises, and a hand estimate at 5 V misses the inner-loop
+       rule between 1 and 10 mA.
+     - moderate
+     - None needed in simulation. The loop bench at ff_hot (5 V) reads 56
+       degrees or more from 1 to 20 mA, and at ss, 0 C and 5 V 52 degrees or
+       more.
+     - ``phase_margin`` row at ff_hot, crossings run with
+       ``bench/design.toml``.
+   * - 21
+     - The boost's local loop is strongest between 1 and 5 mA, which the
+       load sweep skipped apart from 1 and 5 mA.
+     - minor
+     - The loop bench now also runs 2 and 10 mA.
+     - ``phase_margin`` row.
+   * - 22
+     - At ss, 0 C and 2.1 V the tail boost lacks headroom at 20 mA, so the
+       fold-to-tail ratio rises to 2.5 to 2.9.
+     - minor
+     - None. The accuracy bench at ss_cold runs 2.1 V and 20 mA over 30
+       samples.
+     - ``accuracy`` row at ss_cold.

@@ -253,3 +253,23 @@ With the smaller overshoot of the new loop, VOUT at ff_hot never rose 15 mV
 above its settled no-load value after the second release, and the search
 for the third edge failed. The bench now places the third edge at half the
 overshoot when that happens, and says so in its log.
+
+## Low-side path still holds G at ss_cold and light load
+
+At ss_cold with no load the low-side path sets G, because LOW_SOURCE sits at
+the no-load G (1.39 V) and ML5 is about 80 times stronger than M12, which
+carries picoamperes. With the first amplifier this left 5.5 degrees at no
+load. With the amplifier above, the buffer still works through ML5 there
+(M12 near 10 pA, buffer gain from E to G 29 dB at no load in the pole probe),
+but the loop has 56 degrees at no load and 61 degrees or more up to 10 uA at
+ss_cold, because the crossover now lies far below the buffer's pole.
+
+A buffer with a lower threshold for the path (ML2 4/1, ML3 10/0.75), a load
+sense into the lower reference diode (ML6), a wake mirror from M12's drain
+into LOW_BIAS (ML7, ML10, ML11), and M12 and M14 doubled, gave M12 1.9 nA and
+a buffer gain of 0.3 dB at no load at ss_cold, with the first amplifier. With
+the amplifier above, the loop bench at ss_cold read 89 degrees at no load but
+37 degrees at 30 uA and 30 to 34 degrees on the break at E from 1 to 10 mA,
+because E then sits near 0.4 V, where the output cascode runs out of
+headroom. That buffer was not kept. The finding stays open in the pending
+list until both cells are taken together.
