@@ -23,7 +23,7 @@ C {lab_pin.sym} 280 -400 0 0 {name=l2 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 320 -370 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 -400 0 1 {name=l4 sig_type=std_logic lab=VIN}
 T {unit PB device, 50 nA idle tail} 240 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -400 0 0 {name=M1 W=40 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -400 0 0 {name=M1 W=40 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -31,8 +31,8 @@ C {lab_pin.sym} 640 -430 0 1 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 600 -400 0 0 {name=l6 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 640 -370 0 1 {name=l7 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 640 -400 0 1 {name=l8 sig_type=std_logic lab=VIN}
-T {wide for weak inversion, keeps TAIL low at 2.1 V} 560 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 -400 0 0 {name=M2 W=40 L=1 nf=1 mult=1
+T {wide for weak inversion, keeps TAIL low at 2.1 V, four fingers in common centroid with M2} 560 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 -400 0 0 {name=M2 W=40 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 920 -400 0 0 {name=l10 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 960 -370 0 1 {name=l11 sig_type=std_logic lab=FOLD_D}
 C {lab_pin.sym} 960 -400 0 1 {name=l12 sig_type=std_logic lab=VIN}
 T {matched to M1} 880 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -400 0 0 {name=M3 W=12 L=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -400 0 0 {name=M3 W=12 L=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -49,8 +49,8 @@ C {lab_pin.sym} 1280 -430 0 1 {name=l13 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 1240 -400 0 0 {name=l14 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1280 -370 0 1 {name=l15 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 -400 0 1 {name=l16 sig_type=std_logic lab=GND}
-T {long and wide for matching, 180 nA} 1200 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -400 0 0 {name=M4 W=12 L=16 nf=1 mult=1
+T {long and wide for matching, 180 nA, two fingers between M4 and dummies} 1200 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -400 0 0 {name=M4 W=12 L=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 280 -140 0 0 {name=l26 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 320 -110 0 1 {name=l27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 320 -140 0 1 {name=l28 sig_type=std_logic lab=GND}
 T {one weak diode keeps M5 saturated at 2.1 V} 240 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -140 0 0 {name=M5 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -140 0 0 {name=M5 W=4 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -85,8 +85,8 @@ C {lab_pin.sym} 640 -170 0 1 {name=l29 sig_type=std_logic lab=E}
 C {lab_pin.sym} 600 -140 0 0 {name=l30 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 640 -110 0 1 {name=l31 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 640 -140 0 1 {name=l32 sig_type=std_logic lab=GND}
-T {Cc enters at its source} 560 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=M6 W=4 L=1 nf=1 mult=1
+T {Cc enters at its source, two fingers interdigitated with M6} 560 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=M6 W=4 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 920 -140 0 0 {name=l34 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 960 -110 0 1 {name=l35 sig_type=std_logic lab=FOLD_D}
 C {lab_pin.sym} 960 -140 0 1 {name=l36 sig_type=std_logic lab=GND}
 T {matched to M5} 880 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -140 0 0 {name=M7 W=24 L=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -140 0 0 {name=M7 W=24 L=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -103,8 +103,8 @@ C {lab_pin.sym} 1280 -170 0 1 {name=l37 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1240 -140 0 0 {name=l38 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1280 -110 0 1 {name=l39 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1280 -140 0 1 {name=l40 sig_type=std_logic lab=VIN}
-T {L=8 halves the Vds error of the mirror under boost} 1200 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -140 0 0 {name=M8 W=24 L=8 nf=1 mult=1
+T {L=8 halves the Vds error of the mirror under boost, two fingers interdigitated with M8} 1200 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -140 0 0 {name=M8 W=24 L=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -113,10 +113,6 @@ C {lab_pin.sym} 1560 -140 0 0 {name=l42 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1600 -140 0 1 {name=l44 sig_type=std_logic lab=VIN}
 T {matched to M7} 1520 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -140 0 0 {name=CC model=cap_mim_m3_1 W=90 L=90 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -170 0 1 {name=l45 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1900 -110 0 1 {name=l46 sig_type=std_logic lab=FOLD_E}
-T {about 16 pF, keeps the loop in the Miller regime from 30 uA} 1840 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CE model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 90 0 1 {name=l47 sig_type=std_logic lab=E}
 C {lab_pin.sym} 300 150 0 1 {name=l48 sig_type=std_logic lab=GND}
@@ -130,7 +126,7 @@ C {lab_pin.sym} 600 120 0 0 {name=l50 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 640 150 0 1 {name=l51 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 640 120 0 1 {name=l52 sig_type=std_logic lab=GND}
 T {takes the buffer sense current} 560 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 120 0 0 {name=MS1 W=48 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 120 0 0 {name=MS1 W=48 L=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -138,8 +134,8 @@ C {lab_pin.sym} 960 90 0 1 {name=l53 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 920 120 0 0 {name=l54 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 960 150 0 1 {name=l55 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 960 120 0 1 {name=l56 sig_type=std_logic lab=GND}
-T {24x boost, raises the cascode's gm for the inner loop at 20 mA} 880 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 120 0 0 {name=MS2 W=48 L=4 nf=1 mult=1
+T {24x boost, raises the cascode's gm for the inner loop at 20 mA, four fingers interdigitated with MS2} 880 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 120 0 0 {name=MS2 W=48 L=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -148,7 +144,7 @@ C {lab_pin.sym} 1240 120 0 0 {name=l58 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 1280 150 0 1 {name=l59 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 120 0 1 {name=l60 sig_type=std_logic lab=GND}
 T {matched to MS1} 1200 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 120 0 0 {name=MS3 W=24 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 120 0 0 {name=MS3 W=24 L=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -156,7 +152,7 @@ C {lab_pin.sym} 1600 90 0 1 {name=l61 sig_type=std_logic lab=BOOST_TAIL}
 C {lab_pin.sym} 1560 120 0 0 {name=l62 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 1600 150 0 1 {name=l63 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1600 120 0 1 {name=l64 sig_type=std_logic lab=GND}
-T {12x tail boost keeps the fold-to-tail ratio and the offset flat} 1520 170 0 0 0.15 0.15 {}
+T {12x tail boost keeps the fold-to-tail ratio and the offset flat, two fingers at the ends of the MS1 and MS2 row} 1520 170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 120 0 0 {name=MS4 W=8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -211,15 +207,50 @@ C {lab_pin.sym} 1880 380 0 0 {name=l90 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 1920 410 0 1 {name=l91 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1920 380 0 1 {name=l92 sig_type=std_logic lab=E}
 T {sinks E once it passes the clamp} 1840 430 0 0 0.15 0.15 {}
-C {capa.sym} 300 640 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 610 0 1 {name=l93 sig_type=std_logic lab=E}
-C {lab_pin.sym} 300 670 0 1 {name=l94 sig_type=std_logic lab=GND}
-T {E runs to the buffer} 240 690 0 0 0.15 0.15 {}
-C {capa.sym} 620 640 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 620 610 0 1 {name=l95 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 620 670 0 1 {name=l96 sig_type=std_logic lab=GND}
-T {BOOST runs from the buffer} 560 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 900 0 0 {name=CB model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1580 870 0 1 {name=l200 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 1580 930 0 1 {name=l201 sig_type=std_logic lab=GND}
-T {about 10 pF, filters the boost, whose path through Cc cost 30 deg near 100 uA} 1520 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 640 0 0 {name=CC1 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 610 0 1 {name=l302 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 300 670 0 1 {name=l303 sig_type=std_logic lab=FOLD_E}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 640 0 0 {name=CC2 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
+C {lab_pin.sym} 460 610 0 1 {name=l304 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 460 670 0 1 {name=l305 sig_type=std_logic lab=FOLD_E}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 640 0 0 {name=CC3 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
+C {lab_pin.sym} 620 610 0 1 {name=l306 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 620 670 0 1 {name=l307 sig_type=std_logic lab=FOLD_E}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 640 0 0 {name=CC4 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 610 0 1 {name=l308 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 780 670 0 1 {name=l309 sig_type=std_logic lab=FOLD_E}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 640 0 0 {name=CC5 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
+C {lab_pin.sym} 940 610 0 1 {name=l310 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 940 670 0 1 {name=l311 sig_type=std_logic lab=FOLD_E}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 640 0 0 {name=CC6 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 610 0 1 {name=l312 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1100 670 0 1 {name=l313 sig_type=std_logic lab=FOLD_E}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 640 0 0 {name=CC7 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 610 0 1 {name=l314 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1260 670 0 1 {name=l315 sig_type=std_logic lab=FOLD_E}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 640 0 0 {name=CC8 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1420 610 0 1 {name=l316 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1420 670 0 1 {name=l317 sig_type=std_logic lab=FOLD_E}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 640 0 0 {name=CC9 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 610 0 1 {name=l318 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1580 670 0 1 {name=l319 sig_type=std_logic lab=FOLD_E}
+T {CC1 to CC9, units of 29.89 um with the area and edge of one 90 um plate, about 16 pF, keep the loop in the Miller regime from 30 uA} 240 690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=CB1 model=cap_mim_m3_1 W=28.48 L=28.48 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 870 0 1 {name=l332 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 300 930 0 1 {name=l333 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 900 0 0 {name=CB2 model=cap_mim_m3_1 W=28.48 L=28.48 MF=1 spiceprefix=X}
+C {lab_pin.sym} 460 870 0 1 {name=l334 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 460 930 0 1 {name=l335 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 900 0 0 {name=CB3 model=cap_mim_m3_1 W=28.48 L=28.48 MF=1 spiceprefix=X}
+C {lab_pin.sym} 620 870 0 1 {name=l336 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 620 930 0 1 {name=l337 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 900 0 0 {name=CB4 model=cap_mim_m3_1 W=28.48 L=28.48 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 870 0 1 {name=l338 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 780 930 0 1 {name=l339 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 900 0 0 {name=CB5 model=cap_mim_m3_1 W=28.48 L=28.48 MF=1 spiceprefix=X}
+C {lab_pin.sym} 940 870 0 1 {name=l340 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 940 930 0 1 {name=l341 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=CB6 model=cap_mim_m3_1 W=28.48 L=28.48 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 870 0 1 {name=l342 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 1100 930 0 1 {name=l343 sig_type=std_logic lab=GND}
+T {CB1 to CB6, units of 28.48 um with the area and edge of one 70 um plate, about 10 pF, filter the boost, whose path through Cc cost 30 deg near 100 uA} 240 950 0 0 0.15 0.15 {}

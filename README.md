@@ -26,7 +26,9 @@ Every figure below comes from `signoff run signoff/invarail.toml`, the run
 that `.ci/run` makes. The overshoot network is simulated from its extracted
 layout, and every other block from its schematic netlist with estimated wire
 loads, so the undershoot and overshoot rows are still met on the schematic
-only. The accuracy and window rows
+only. The table was filled before the error amplifier was drawn. Its phase
+margin and load step with the drawn amplifier are given under Drawn cells.
+The accuracy and window rows
 include 30 fixed-seed mismatch samples at each corner. The corner tt is typical
 process at 3.3 V and 27 C, ss_cold is slow process with high resistors and
 capacitors at 2.1 V and 0 C, and ff_hot is fast process with low resistors
@@ -58,7 +60,7 @@ output after a 20 mA release (106 ms at tt).
 
 The verdict of that run is SIGNOFF OPEN. Every row that is not met, and every
 part that is not built yet (the Verilog-A model, the sequencer bench and flow,
-the layouts of the error amplifier and the buffer, and the planted circuit and
+the layout of the buffer, and the planted circuit and
 logic faults), is listed with its reason in
 `signoff/pending`, which CI prints at the end. The open rows are the phase
 margin, which is lowest at ss_cold with no load and near 100 uA at the other
@@ -113,6 +115,62 @@ The figures below are extracted.
 
 The planted layout fault routes FILTER to the drain of MP18 instead of MP19,
 and LVS catches it.
+
+The error amplifier is drawn by `layout/error_amp.tcl` in the same way. Its
+transistors stand in three rows. The lower NMOS row holds the fold sinks M3
+and M4 as two fingers each in the order M3 M4 M4 M3, with a dummy at each
+end. The upper NMOS row holds MS1 and MS2 as four fingers each in the order
+MS1 MS2 MS2 MS1 MS1 MS2 MS2 MS1 between the two fingers of MS3, then MD, the
+cascodes M5 and M6 interdigitated as M5 M6 M6 M5, MB2 and MK3. Both NMOS rows
+share one ring of p taps on GND. The PMOS row holds the input pair as four
+fingers each in the common-centroid order M1 M2 M2 M1 M1 M2 M2 M1 with a
+dummy at each end, the mirror M7 and M8 as M7 M8 M8 M7, then MS4, MS5, MT,
+MB1 and MK1, in an n well whose ring of n taps is tied to VIN. MK2 and MK4
+sit beside it in wells of their own, tied to CLAMP_HIGH and E. Every
+terminal drops on metal 2 to a channel of metal 3 tracks under its row, and
+the tracks meet on metal 4 trunks left of the rings, where the ports are
+labelled at the lower edge. E has its own trunk beside the cascodes. Cc
+stands above the rows as nine units of 29.89 um and CB above it as six units
+of 28.48 um, each array joined by metal 4 bars above and below it, and CE
+sits to the right of Cc. The cell is 134.5 um by 244.3 um (32856 um2).
+
+![Error amplifier layout](doc/error_amp_layout.png)
+
+The schematic states what is drawn: M1 and M2 have four fingers, MS1 and
+MS2 four, and M3, M4, M5, M6, M7, M8 and MS3 two each, with their widths
+unchanged. Cc is nine units and CB six, whose areas and edges give the
+capacitance of the single plates to within 0.5 % at every corner. The wire
+loads on E and BOOST are gone from the schematic.
+
+`signoff/error_amp.toml` signs the cell off alone with DRC, LVS and its own
+bench. That bench feeds PB and NB from unit diodes at 50 nA with 2 pF each,
+holds VREF at 0.9 V, VOUT at 1.8 V through 1 kOhm and FB through 20 MOhm,
+loads E with a copy of the buffer's follower M12, and sweeps FB across VREF.
+It reads the gain and the offset where E is halfway between its floor and
+the clamp. The figures below are extracted.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DC gain | 30 to 50 dB | 35.61 dB | 32.85 dB | 38.90 dB | met |
+| Input offset | -36 to 36 mV | -33.6 to -3.3 mV | not judged | not judged | met |
+
+The sign-off judges the offset on its 30 samples at tt only. Without
+mismatch, `signoff sim` reads -7.6 mV at ss_cold and -23.3 mV at ff_hot. The
+gain lies below the 45 to 50 dB that the plan aimed at for the highest
+corner. The design notes give the details.
+
+With the drawn amplifier in place, `signoff sim signoff/invarail.toml` gives
+the figures below. The buffer is still a schematic.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Lowest phase margin, both breaks | 52.7 deg | 55.1 deg | 52.2 deg |
+| Undershoot, worst of three edges | 74.8 mV | 59.2 mV | not measured |
+| Overshoot, worst of two releases | 20.2 mV | 36.8 mV | not measured |
+
+At ff_hot the load step bench finds no moment when VOUT is 15 mV above its
+no-load value after the second release, so the third edge is never placed
+and the run fails. It fails in the same way with the schematic amplifier.
 
 ## Building and testing
 

@@ -4,8 +4,8 @@ Each note below is a failure met while the first whole circuit was brought up
 or a cell was drawn, with its cause and the fix now in the sources. Figures
 come from `signoff sim signoff/invarail.toml BENCH --corner CORNER` on the
 schematic netlists, or from `signoff run signoff/invarail.toml` where a note
-says so. The layout notes come from `signoff run signoff/overshoot.toml` and
-Magic's own DRC.
+says so. The layout notes come from `signoff run` on the configurations of
+the overshoot network and the error amplifier, and from Magic's own DRC.
 
 ## Pass device width was ignored
 
@@ -166,3 +166,42 @@ With 1.3 um between the NMOS row and its guard ring, the thick-oxide marker
 around the devices and the one around the ring's taps stood less than 0.7 um
 apart, and KLayout reported hvi.2a at both ends of the row. The ring is now
 2 um clear of the row at each end.
+
+## Generator shifts a device without its top gate contact
+
+With `topc 0` the kit's MOS generator centres the device's bounding box on
+the origin instead of its diffusion, so the source, drain and gate moved by
+about 0.2 um from the offsets that the layout scripts assume. The error
+amplifier keeps both gate contacts on every unit, and only the lower one is
+wired.
+
+## Open top plate of CE
+
+The first wire from CE's top plate to E started at the height where the
+plate's bottom-plate strip ends, 0.14 um below the plate itself. A single
+MIM unit has no stubs, and its metal 4 plate ends 5 nm past the capacitor,
+so the wire stopped just short of it. LVS reported E without CE's top plate,
+and both DRC decks reported metal 4 spacing under 0.3 um (met4.2, m4.5ab)
+at that gap. The wire now starts at the plate's centre.
+
+## Fringe of the MIM arrays
+
+Magic extracts the fringe between each metal 4 top plate and the metal 3
+bottom plate around it as wiring capacitance, in parallel with the kit's
+device, which already has a perimeter term. It adds 0.73 pF to Cc (4.5 %)
+and 0.51 pF to CB (5 %), and about 40 fF of E's 63 fF of wiring comes from
+the edge of CE. The bottom plate of Cc adds 0.16 pF from FOLD_E to ground.
+The units are sized to the schematic's capacitance, and the extra fringe is
+left in the extraction that the benches simulate.
+
+## Gain below the plan
+
+The amplifier's DC gain at the middle of E's swing is 35.6 dB at tt,
+32.8 dB at ss_cold and 38.9 dB at ff_hot, the same on the schematic and on
+the extraction. The plan aimed at 45 to 50 dB at the highest corner. At
+ff_hot the middle of E's swing (2.2 V) lies below the 2.9 to 4.1 V that the
+loop uses between 20 mA and no load, so the offset read there includes
+about 23 mV of finite-gain error. The sign-off draws its 30 mismatch samples
+at tt only, where the worst reads -33.6 mV. A run of 30 samples at ff_hot
+with `signoff sim --samples 30` found one at -37.0 mV, outside the 36 mV
+that the accuracy row allows.
