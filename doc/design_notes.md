@@ -4,8 +4,8 @@ Each note below is a failure met while the first whole circuit was brought up
 or a cell was drawn, with its cause and the fix now in the sources. Figures
 come from `signoff sim signoff/invarail.toml BENCH --corner CORNER` on the
 schematic netlists, or from `signoff run signoff/invarail.toml` where a note
-says so. The layout notes come from `signoff run signoff/overshoot.toml` and
-Magic's own DRC.
+says so. The layout notes come from `signoff run` on the configurations of
+the overshoot network and the error amplifier, and from Magic's own DRC.
 
 ## Pass device width was ignored
 
@@ -205,9 +205,9 @@ MS1 and MS2 put 24 times BOOST into each fold, for gm(M5) of 20 to 45 uS at
 5 and 20 mA, and MS3 puts 12 times BOOST into the tail, so the fold-to-tail
 ratio stays near its idle value and the load regulation stays under 10 mV at
 tt. Cc rose to 16 pF, which keeps the loop in the Miller regime from 30 uA,
-and CE to 0.65 pF, which holds the inner loop below the gate pole at ss_cold
-between 1 and 5 mA. The pole table below compares the first circuit with this
-one.
+and CE to 0.4 pF, which holds the inner loop below the gate pole at ss_cold
+between 1 and 5 mA. CE of 0.65 pF added a few degrees at ss_cold and 5 mA on
+the schematic, but the drawn cell keeps 0.4 pF.
 
 ## Offset of the folded cascode
 
@@ -215,9 +215,9 @@ Sample 13 at ss_cold sat 61 mV high at FB. The fold sinks M3/M4 (W=3 L=4)
 carried four times the input pair's current in weak inversion, so their
 mismatch reached the input multiplied by gm3/gm1. They are now W=12 L=16, and
 the mirror M7/M8 is W=24 L=8, which also halves the mirror's Vds error under
-boost. Over 30 samples `signoff sim signoff/invarail.toml accuracy` gave 1.767
-to 1.833 V at tt (sigma 11.9 mV, against 17 mV before) and 1.757 to 1.842 V at
-ss_cold, on the schematic before the cascodes were widened.
+boost. Over 30 samples `signoff sim signoff/invarail.toml accuracy` with the
+DC sweep of that time gave 1.767 to 1.833 V at tt (sigma 11.9 mV, against
+17 mV before) and 1.757 to 1.842 V at ss_cold, on the schematic.
 
 ## Accuracy sweep lands on false states at ff_hot and 2.1 V
 
@@ -241,11 +241,13 @@ settled state there.
 
 ## Dropout lost to the boosted cascode
 
-With up to 4 uA in M5 under boost, M5's Vdsat raised the floor of E, the
-low-side path could not take G below 0.53 V, and the dropout at ss_cold rose
-from 176 to 241 mV (251 mV at ss, 0 C and 5 V). Widening M5/M6 from 4 to 8 um
-brought it back to 222 mV at ss_cold. A width of 16 um gave 210 mV but cost 7
-degrees on the break at E at ss_cold and 5 mA.
+With up to 4 uA in M5 under boost, M5's Vdsat raises the floor of E, the
+low-side path cannot take G below 0.53 V, and the dropout at ss_cold rose
+from 176 to 241 mV. At ss, 0 C and 5 V, a crossing run outside CI, it is
+251 mV, just over the limit. Widening M5/M6 from 4 to 8 um gave 222 mV at
+ss_cold and 226 mV at that crossing on the schematic, and 16 um gave 210 mV
+but cost 7 degrees on the break at E at ss_cold and 5 mA. The drawn cell
+still has 4 um, so the crossing stays listed.
 
 ## Third load edge never placed at ff_hot
 
@@ -273,3 +275,41 @@ the amplifier above, the loop bench at ss_cold read 89 degrees at no load but
 because E then sits near 0.4 V, where the output cascode runs out of
 headroom. That buffer was not kept. The finding stays open in the pending
 list until both cells are taken together.
+## Generator shifts a device without its top gate contact
+
+With `topc 0` the kit's MOS generator centres the device's bounding box on
+the origin instead of its diffusion, so the source, drain and gate moved by
+about 0.2 um from the offsets that the layout scripts assume. The error
+amplifier keeps both gate contacts on every unit, and only the lower one is
+wired.
+
+## Open top plate of CE
+
+The first wire from CE's top plate to E started at the height where the
+plate's bottom-plate strip ends, 0.14 um below the plate itself. A single
+MIM unit has no stubs, and its metal 4 plate ends 5 nm past the capacitor,
+so the wire stopped just short of it. LVS reported E without CE's top plate,
+and both DRC decks reported metal 4 spacing under 0.3 um (met4.2, m4.5ab)
+at that gap. The wire now starts at the plate's centre.
+
+## Fringe of the MIM arrays
+
+Magic extracts the fringe between each metal 4 top plate and the metal 3
+bottom plate around it as wiring capacitance, in parallel with the kit's
+device, which already has a perimeter term. It adds 0.73 pF to Cc (4.5 %)
+and 0.51 pF to CB (5 %), and about 40 fF of E's 63 fF of wiring comes from
+the edge of CE. The bottom plate of Cc adds 0.16 pF from FOLD_E to ground.
+The units are sized to the schematic's capacitance, and the extra fringe is
+left in the extraction that the benches simulate.
+
+## Gain below the plan
+
+The amplifier's DC gain at the middle of E's swing is 35.6 dB at tt,
+32.8 dB at ss_cold and 38.9 dB at ff_hot, the same on the schematic and on
+the extraction. The plan aimed at 45 to 50 dB at the highest corner. At
+ff_hot the middle of E's swing (2.2 V) lies below the 2.9 to 4.1 V that the
+loop uses between 20 mA and no load, so the offset read there includes
+about 23 mV of finite-gain error. The sign-off draws its 30 mismatch samples
+at tt only, where the worst reads -33.6 mV. A run of 30 samples at ff_hot
+with `signoff sim --samples 30` found one at -37.0 mV, outside the 36 mV
+that the accuracy row allows.
