@@ -59,7 +59,7 @@ set port_nets {VREF FB PB VIN NB GND BOOST VOUT}
 set cap_x 70.0
 set cc {130.55 29.89 3 3}
 set cb {212.395 28.48 3 2}
-set ce {130.0 88.5 14}
+set ce {132.0 88.5 18}
 
 # Guard-ring clearance to the devices, from the ring's contact centre
 set ring_clearance 2.2

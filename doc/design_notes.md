@@ -205,9 +205,10 @@ MS1 and MS2 put 24 times BOOST into each fold, for gm(M5) of 20 to 45 uS at
 5 and 20 mA, and MS3 puts 12 times BOOST into the tail, so the fold-to-tail
 ratio stays near its idle value and the load regulation stays under 10 mV at
 tt. Cc rose to 16 pF, which keeps the loop in the Miller regime from 30 uA,
-and CE to 0.4 pF, which holds the inner loop below the gate pole at ss_cold
-between 1 and 5 mA. CE of 0.65 pF added a few degrees at ss_cold and 5 mA on
-the schematic, but the drawn cell keeps 0.4 pF.
+and CE to 0.65 pF, which holds the inner loop below the gate pole at ss_cold
+between 1 and 5 mA. With CE at 0.4 pF the extracted cell left 43.1 degrees on
+the break at E at ss_cold and 2 mA (0.94 pF of extracted wiring sits on
+FOLD_E), and 0.65 pF brought it to 47.9 degrees.
 
 ## Offset of the folded cascode
 
