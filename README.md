@@ -22,50 +22,50 @@ sequencer tell the tester whether the loop recovers.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/invarail.toml`, the run
-that `.ci/run` makes. The overshoot network is simulated from its extracted
-layout, and every other block from its schematic netlist with estimated wire
-loads, so the undershoot and overshoot rows are still met on the schematic
-only. The table was filled before the error amplifier was drawn. Its phase
-margin and load step with the drawn amplifier are given under Drawn cells.
-The accuracy and window rows
-include 30 fixed-seed mismatch samples at each corner. The corner tt is typical
-process at 3.3 V and 27 C, ss_cold is slow process with high resistors and
-capacitors at 2.1 V and 0 C, and ff_hot is fast process with low resistors
-and capacitors at 5.0 V and 70 C.
+Every figure below comes from `signoff run signoff/invarail.toml` as `.ci/run`
+made it on a fresh clone. The error amplifier and the overshoot network are
+simulated from their extracted layouts, and every other block from its
+schematic netlist with estimated wire loads, so signoff still calls the rows
+met on the schematic. The accuracy and window rows include 30 fixed-seed
+mismatch samples at each corner. The corner tt is typical process at 3.3 V
+and 27 C, ss_cold is slow process with high resistors and capacitors at
+2.1 V and 0 C, and ff_hot is fast process with low resistors and capacitors
+at 5.0 V and 70 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Ground current at no load, 3.3 V | at most 2 uA | 0.885 uA | | | met |
-| Ground current, stretch | at most 1 uA | 0.885 uA | | | met |
-| Dropout at 20 mA | at most 250 mV | 109.4 mV | 176.3 mV | 101.5 mV | met |
-| Phase margin, 0 to 20 mA | at least 45 deg | 30.7 deg | 5.6 deg | 37.7 deg | open |
-| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.04 dB | 0.08 dB | 0.04 dB | met |
-| Undershoot, 0 to 20 mA | at most 100 mV | 71.7 mV | 55.5 mV | 70.2 mV | met on the schematic |
-| Overshoot, 20 mA to 0 | at most 60 mV | 31.5 mV | 27.9 mV | 34.5 mV | met on the schematic |
-| Output accuracy | 1.728 to 1.872 V | 1.751 to 1.887 V | 1.738 to 1.919 V | 1.761 to 1.869 V | open |
+| Ground current at no load, 3.3 V | at most 2 uA | 0.905 uA | | | met |
+| Ground current, stretch | at most 1 uA | 0.905 uA | | | met |
+| Dropout at 20 mA | at most 250 mV | 166.7 mV | 245.2 mV | 114.3 mV | met |
+| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 51.6 deg | 47.9 deg | 51.8 deg | met |
+| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.04 dB | 0.09 dB | 0.04 dB | met |
+| Undershoot, 0 to 20 mA | at most 100 mV | 93.0 mV | 69.3 mV | 93.1 mV | met, buffer still schematic |
+| Overshoot, 20 mA to 0 | at most 60 mV | 22.8 mV | 27.2 mV | 21.2 mV | met, buffer still schematic |
+| Output accuracy | 1.728 to 1.872 V | 1.747 to 1.843 V | 1.737 to 1.846 V | 1.760 to 2.095 V | open |
 | Window half-width | 30 to 70 mV | 43.1 to 57.3 mV | 42.2 to 57.2 mV | 44.1 to 58.5 mV | met |
-| Supply rejection at 10 kHz, stretch | at least 40 dB | 37.7 dB | 33.9 dB | 43.8 dB | missed |
-| Regulation, whole circuit, typical | at most 4 % | 0.61 % | | | met |
-| Regulation, whole circuit | at most 4 % | 0.61 % | 0.47 % | 1.84 % | met |
+| Supply rejection at 10 kHz, stretch | at least 40 dB | 37.3 dB | 21.6 dB | 45.1 dB | missed |
+| Regulation, whole circuit, typical | at most 4 % | 0.59 % | | | met |
+| Regulation, whole circuit | at most 4 % | 0.59 % | 1.15 % | 0.33 % | met |
 | Self-test on a good part | 1 | 1 | 1 | 1 | met |
-| Start-up settling | at most 1000 us | 539 us | 893 us | 352 us | met |
+| Start-up settling | at most 1000 us | 560 us | 958 us | 353 us | met |
 
 The project adds two rows of its own. The held middle tap of the window moves
 by at most 2 mV at the output across the LOAD_EN edge (0.18, 0.13 and 0.35 mV
 at tt, ss_cold and ff_hot), and WIN_OK stays below 100 mV while TEST_EN is low
 (under a nanovolt at every corner). The load step bench also prints M17's
-peak current (1.8 uA at tt) and the recovery to within 10 mV of the no-load
-output after a 20 mA release (106 ms at tt).
+peak current (2.6 uA at tt) and the recovery to within 10 mV of the no-load
+output after a 20 mA release (57 ms at tt). `signoff/error_amp.toml` and
+`signoff/overshoot.toml` end SIGNOFF PASS, with DRC and LVS clean.
 
-The verdict of that run is SIGNOFF OPEN. Every row that is not met, and every
-part that is not built yet (the Verilog-A model, the sequencer bench and flow,
-the layout of the buffer, and the planted circuit and
-logic faults), is listed with its reason in
-`signoff/pending`, which CI prints at the end. The open rows are the phase
-margin, which is lowest at ss_cold with no load and near 100 uA at the other
-corners, and the accuracy, where one mismatch sample leaves the window. The
-design notes give the details.
+The verdict of the whole run is SIGNOFF OPEN. Every row that is not met, and
+every part that is not built yet (the Verilog-A model, the sequencer bench and
+flow, the layout of the buffer, and the planted circuit and logic faults), is
+listed with its reason in `signoff/pending`, which CI prints at the end. The
+open row is the accuracy at 2.1 V and ff_hot, where the operating point of
+two samples lands on a false state that a start-up transient does not reach.
+The buffer's low-side path still holds G at ss_cold and light load, and the
+dropout is 251 mV at ss, 0 C and 5 V, a crossing run outside CI. The design
+notes give the details.
 
 ## Ports
 
@@ -159,18 +159,9 @@ mismatch, `signoff sim` reads -7.6 mV at ss_cold and -23.3 mV at ff_hot. The
 gain lies below the 45 to 50 dB that the plan aimed at for the highest
 corner. The design notes give the details.
 
-With the drawn amplifier in place, `signoff sim signoff/invarail.toml` gives
-the figures below. The buffer is still a schematic.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Lowest phase margin, both breaks | 52.7 deg | 55.1 deg | 52.2 deg |
-| Undershoot, worst of three edges | 74.8 mV | 59.2 mV | not measured |
-| Overshoot, worst of two releases | 20.2 mV | 36.8 mV | not measured |
-
-At ff_hot the load step bench finds no moment when VOUT is 15 mV above its
-no-load value after the second release, so the third edge is never placed
-and the run fails. It fails in the same way with the schematic amplifier.
+With the drawn amplifier in place, CE had to grow from 0.4 to 0.65 pF,
+because the extracted wiring on FOLD_E cost 2 degrees on the break at E at
+ss_cold and 2 mA. The whole-circuit figures under Results include that.
 
 ## Building and testing
 
