@@ -210,6 +210,25 @@ between 1 and 5 mA. With CE at 0.4 pF the extracted cell left 43.1 degrees on
 the break at E at ss_cold and 2 mA (0.94 pF of extracted wiring sits on
 FOLD_E), and 0.65 pF brought it to 47.9 degrees.
 
+The table gives the worst points at ss_cold, first circuit against this one.
+The crossovers and margins come from the loop bench (before, rendered and run
+with ngspice outside sign-off; after, the CI run with the drawn amplifier).
+The currents, gm(M5), the amplifier's gain from FB to E with the loop open at
+E, and the poles at E and G (the -3 dB points of those gains) come from
+`signoff sim bench/design.toml poles --corner ss_cold` on the schematic, with
+CE at 0.4 pF. gm(M5)/Cc takes Cc as 8.5 and 16.6 pF.
+
+| Load | Crossover at SENSE, before / after | Margin, before / after | I(M5) | gm(M5)/Cc | Amplifier gain | Pole at E | Pole at G |
+|---|---|---|---|---|---|---|---|
+| 10 uA | 1.9 / 0.74 kHz | 33 / 67 deg | 123 / 185 nA | 48 / 37 kHz | 44.5 / 33.7 dB | 1.4 / 8.6 kHz | 10 / 10 kHz |
+| 100 uA | 4.3 / 2.3 kHz | 29 / 57 deg | 137 / 298 nA | 53 / 59 kHz | 46.6 / 37.8 dB | 1.7 / 1.7 kHz | 62 / 62 kHz |
+| 1 mA | 15 / 13 kHz | 39 / 45 deg | 216 / 949 nA | 84 / 174 kHz | 51.3 / 41.8 dB | 2.9 / 151 kHz | 322 / 321 kHz |
+| 2 mA | not run / 22 kHz | not run / 43 to 48 deg | | | | | |
+| 20 mA | 59 / 55 kHz | 74 / 67 deg | 480 / 2640 nA | 180 / 373 kHz | 42.0 / 26.0 dB | 11 / 1420 kHz | 1009 / 1011 kHz |
+
+The margin is the lower of the two breaks. At 2 mA it read 43.1 degrees with
+CE at 0.4 pF and 47.9 degrees with 0.65 pF, which the CI run includes.
+
 ## Offset of the folded cascode
 
 Sample 13 at ss_cold sat 61 mV high at FB. The fold sinks M3/M4 (W=3 L=4)
