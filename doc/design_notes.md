@@ -220,14 +220,14 @@ CE at 0.4 pF. gm(M5)/Cc takes Cc as 8.5 and 16.6 pF.
 
 | Load | Crossover at SENSE, before / after | Margin, before / after | I(M5) | gm(M5)/Cc | Amplifier gain | Pole at E | Pole at G |
 |---|---|---|---|---|---|---|---|
-| 10 uA | 1.9 / 0.74 kHz | 33 / 67 deg | 123 / 185 nA | 48 / 37 kHz | 44.5 / 33.7 dB | 1.4 / 8.6 kHz | 10 / 10 kHz |
-| 100 uA | 4.3 / 2.3 kHz | 29 / 57 deg | 137 / 298 nA | 53 / 59 kHz | 46.6 / 37.8 dB | 1.7 / 1.7 kHz | 62 / 62 kHz |
-| 1 mA | 15 / 13 kHz | 39 / 45 deg | 216 / 949 nA | 84 / 174 kHz | 51.3 / 41.8 dB | 2.9 / 151 kHz | 322 / 321 kHz |
-| 2 mA | not run / 22 kHz | not run / 43 to 48 deg | | | | | |
-| 20 mA | 59 / 55 kHz | 74 / 67 deg | 480 / 2640 nA | 180 / 373 kHz | 42.0 / 26.0 dB | 11 / 1420 kHz | 1009 / 1011 kHz |
+| 10 uA | 1.9 / 0.72 kHz | 33 / 63 deg | 123 / 185 nA | 48 / 37 kHz | 44.5 / 33.7 dB | 1.4 / 8.6 kHz | 10 / 10 kHz |
+| 100 uA | 4.3 / 2.2 kHz | 29 / 54 deg | 137 / 298 nA | 53 / 59 kHz | 46.6 / 37.8 dB | 1.7 / 1.7 kHz | 62 / 62 kHz |
+| 1 mA | 15 / 12.5 kHz | 39 / 54 deg | 216 / 949 nA | 84 / 174 kHz | 51.3 / 41.8 dB | 2.9 / 151 kHz | 322 / 321 kHz |
+| 2 mA | not run / 21 kHz | not run / 50 deg | | | | | |
+| 20 mA | 59 / 55 kHz | 74 / 66 deg | 480 / 2640 nA | 180 / 373 kHz | 42.0 / 26.0 dB | 11 / 1420 kHz | 1009 / 1011 kHz |
 
-The margin is the lower of the two breaks. At 2 mA it read 43.1 degrees with
-CE at 0.4 pF and 47.9 degrees with 0.65 pF, which the CI run includes.
+The margin is the lower of the two breaks. The lowest margin of the CI run, 47.9 degrees, lies at 5 mA on the break at
+E. With CE at 0.4 pF it was 43.1 degrees at 2 mA.
 
 ## Offset of the folded cascode
 
