@@ -259,6 +259,26 @@ bench settles at 1.825 V, so the state is the simulator's and not the
 circuit's. The accuracy row stays open at ff_hot until the bench finds the
 settled state there.
 
+With the drawn amplifier, samples 1 and 10 of the sign-off run read 2.068
+and 2.095 V at 2.1 V. Sample 10 was rerun from its sign-off folder. The high
+points are snapshots of ngspice's 10 us transient fallback, not operating
+points. At 1.8 Mohm the pass gate sits at 1.50 V while MUP and M15 push
+125 nA into it and M14 and ML9 take about 1 nA out, so the gate is still
+charging. Dynamic and true gmin stepping both stall near 3e-8 S. A transient
+of the same sample with a 1 us supply edge, no load and 1 uF on VOUT reads
+1.8165 V at 0.5 ms, falling to 1.8159 V at 3 ms, toward the 1.799 V that an
+operating point finds when it converges. Three more attempts left the row
+open.
+
+4. Node sets at VOUT, FB, G and E near their settled values removed the
+   false point at no load, but moved it to 1 uA and 3 uA.
+5. Raising itl1 to 1000, relaxing reltol to 1e-3, and shunting every node
+   with 10 to 1000 Gohm each moved the false points among the three
+   lightest loads without removing them.
+6. A DC sweep of the supply from 5 V down to 2.1 V at each load, and a
+   transient fallback of 3 ms (optran), both still ended on a false point,
+   and the sweep took two minutes a sample.
+
 ## Dropout lost to the boosted cascode
 
 With up to 4 uA in M5 under boost, M5's Vdsat raises the floor of E, the
