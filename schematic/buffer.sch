@@ -21,7 +21,7 @@ C {lab_pin.sym} 280 -400 0 0 {name=l2 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 320 -370 0 1 {name=l3 sig_type=std_logic lab=G}
 C {lab_pin.sym} 320 -400 0 1 {name=l4 sig_type=std_logic lab=VIN}
 T {100 nA idle pull-up} 240 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -400 0 0 {name=M15 W=3 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -400 0 0 {name=M15 W=3 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 640 -430 0 1 {name=l5 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 600 -400 0 0 {name=l6 sig_type=std_logic lab=G}
 C {lab_pin.sym} 640 -370 0 1 {name=l7 sig_type=std_logic lab=G}
 C {lab_pin.sym} 640 -400 0 1 {name=l8 sig_type=std_logic lab=VIN}
-T {1/1000 copy of the pass device} 560 -350 0 0 0.15 0.15 {}
+T {1/1000 copy of the pass device, two fingers around M16} 560 -350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 -400 0 0 {name=M16 W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1880 -400 0 0 {name=l22 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1920 -370 0 1 {name=l23 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1920 -400 0 1 {name=l24 sig_type=std_logic lab=GND}
 T {diode for M14} 1840 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -140 0 0 {name=M14 W=8 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -140 0 0 {name=M14 W=8 L=1 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 320 -170 0 1 {name=l25 sig_type=std_logic lab=G}
 C {lab_pin.sym} 280 -140 0 0 {name=l26 sig_type=std_logic lab=X}
 C {lab_pin.sym} 320 -110 0 1 {name=l27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 320 -140 0 1 {name=l28 sig_type=std_logic lab=GND}
-T {8x shunt pull-down on G} 240 -90 0 0 0.15 0.15 {}
+T {8x shunt pull-down on G, eight fingers around M13} 240 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -140 0 0 {name=ML1 W=1 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1240 -140 0 0 {name=l38 sig_type=std_logic lab=LOW_STACK}
 C {lab_pin.sym} 1280 -110 0 1 {name=l39 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 -140 0 1 {name=l40 sig_type=std_logic lab=GND}
 T {lower diode of the ground reference} 1200 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -140 0 0 {name=ML4 W=200 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -140 0 0 {name=ML4 W=200 L=0.5 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -110,8 +110,8 @@ C {lab_pin.sym} 1600 -170 0 1 {name=l41 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1560 -140 0 0 {name=l42 sig_type=std_logic lab=LOW_BIAS}
 C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=LOW_SOURCE}
 C {lab_pin.sym} 1600 -140 0 1 {name=l44 sig_type=std_logic lab=GND}
-T {wide follower, holds LOW_SOURCE under load} 1520 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -140 0 0 {name=ML5 W=60 L=0.5 nf=1 mult=1
+T {wide follower, holds LOW_SOURCE under load, two units of ten fingers} 1520 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -140 0 0 {name=ML5 W=60 L=0.5 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1920 -170 0 1 {name=l45 sig_type=std_logic lab=LOW_SOURCE}
 C {lab_pin.sym} 1880 -140 0 0 {name=l46 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1920 -110 0 1 {name=l47 sig_type=std_logic lab=LOW_GATE}
 C {lab_pin.sym} 1920 -140 0 1 {name=l48 sig_type=std_logic lab=LOW_SOURCE}
-T {turns on as E nears its floor} 1840 -90 0 0 0.15 0.15 {}
+T {turns on as E nears its floor, six fingers} 1840 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 120 0 0 {name=ML8 W=1 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -129,7 +129,7 @@ C {lab_pin.sym} 280 120 0 0 {name=l50 sig_type=std_logic lab=LOW_GATE}
 C {lab_pin.sym} 320 150 0 1 {name=l51 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 320 120 0 1 {name=l52 sig_type=std_logic lab=GND}
 T {diode for ML9} 240 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=ML9 W=60 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=ML9 W=60 L=1 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -137,12 +137,4 @@ C {lab_pin.sym} 640 90 0 1 {name=l53 sig_type=std_logic lab=G}
 C {lab_pin.sym} 600 120 0 0 {name=l54 sig_type=std_logic lab=LOW_GATE}
 C {lab_pin.sym} 640 150 0 1 {name=l55 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 640 120 0 1 {name=l56 sig_type=std_logic lab=GND}
-T {beside M14, pulls G to 0.3 V against M15} 560 170 0 0 0.15 0.15 {}
-C {capa.sym} 940 120 0 0 {name=CW1 m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 940 90 0 1 {name=l57 sig_type=std_logic lab=G}
-C {lab_pin.sym} 940 150 0 1 {name=l58 sig_type=std_logic lab=GND}
-T {G spans the pass device} 880 170 0 0 0.15 0.15 {}
-C {capa.sym} 1260 120 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1260 90 0 1 {name=l59 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1260 150 0 1 {name=l60 sig_type=std_logic lab=GND}
-T {E from the amplifier} 1200 170 0 0 0.15 0.15 {}
+T {beside M14, pulls G to 0.3 V against M15, two units of three fingers around ML8} 560 170 0 0 0.15 0.15 {}

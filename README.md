@@ -59,7 +59,7 @@ output after a 20 mA release (57 ms at tt). `signoff/error_amp.toml` and
 
 The verdict of the whole run is SIGNOFF OPEN. Every row that is not met, and
 every part that is not built yet (the Verilog-A model, the sequencer bench and
-flow, the layout of the buffer, and the planted circuit and logic faults), is
+flow, and the planted circuit and logic faults), is
 listed with its reason in `signoff/pending`, which CI prints at the end. The
 open row is the accuracy at 2.1 V and ff_hot, where the operating point of
 two samples lands on a false state that a start-up transient does not reach.
@@ -162,6 +162,60 @@ corner. The design notes give the details.
 With the drawn amplifier in place, CE had to grow from 0.4 to 0.65 pF,
 because the extracted wiring on FOLD_E cost 2 degrees on the break at E at
 ss_cold and 2 mA. The whole-circuit figures under Results include that.
+
+The buffer is drawn by `layout/buffer.tcl`. A table at its top holds each
+transistor's width, length, fingers and units, and the rows, rings, channels
+and trunks follow from it, so a new size is a one-line edit there and in the
+schematic. The lower NMOS row holds M13 between two groups of four fingers of
+M14, with a dummy at each end, then ML2 and ML3 side by side. The upper NMOS
+row holds ML8 between the two units of ML9 (three fingers each), with a dummy
+at each end, then ML4 as two units of ten fingers. Both rows share one ring
+of p taps on GND. The PMOS row holds M12 in an n well tied to G, ML5 as six
+fingers in a well tied to LOW_SOURCE, and in a well tied to VIN the order
+MUP M15 M16 M15 MLIMIT between two dummies, then ML1. The gates of each unit
+meet on a metal 1 bar below it, and every terminal drops on metal 2 to a
+channel of metal 3 tracks under its row. The tracks meet metal 4 trunks left
+of the rings, where the ports are labelled at the lower edge. G has a 1.5 um
+track in each channel, with a GND track under it, and a 2 um trunk next to
+the rings. E, G and PB never run beside one another or beside an inner net.
+The cell is 75.4 um by 72.1 um (5439 um2).
+
+![Buffer layout](doc/buffer_layout.png)
+
+The schematic states what is drawn. M15 has two fingers, M14 eight, ML4
+twenty, and ML5 and ML9 six, with their widths unchanged, and the wire loads
+on G and E are gone.
+
+`signoff/buffer.toml` signs the cell off alone with DRC, LVS and its own
+bench. That bench holds VIN at the dropout point (2.032 V) at every corner,
+feeds PB and NB from unit diodes at 50 nA, loads G with a copy of the pass
+device whose drain sits 250 mV below VIN, and loads BOOST with the
+amplifier's diode MD and CB. E falls within 1 us from 1.0 V to 0.2 V, the
+amplifier's floor under the 20 mA boost, and the bench reads the lowest G.
+The figures below are extracted.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Lowest G with E at its floor | at most 0.3 V | 0.124 V | 0.479 V | 0.109 V | open |
+
+At ss_cold the low-side path takes over too late in E, and G reaches
+0.288 V only with E at 0.15 V. The whole circuit still meets the dropout
+there, and the row stays in the pending list together with the low-side path.
+
+The Results above come from a run with the schematic buffer. With the
+buffer's extraction in its place, `signoff sim signoff/invarail.toml BENCH
+--corner CORNER` gives the figures below.
+
+| Figure | Corner | Schematic buffer | Extracted buffer |
+|---|---|---|---|
+| Lowest phase margin | tt | 51.6 deg | 51.6 deg |
+| Lowest phase margin | ss_cold | 47.9 deg | 46.6 deg |
+| Lowest phase margin | ff_hot | 51.8 deg | 51.7 deg |
+| Dropout at 20 mA | ss_cold | 245.2 mV | 244.7 mV |
+| Buffer peaking | tt | 0.04 dB | 0.04 dB |
+
+The extracted wiring first cost 3.1 degrees at ss_cold. The design notes
+give the cause.
 
 ## Building and testing
 

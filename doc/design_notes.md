@@ -353,3 +353,35 @@ about 23 mV of finite-gain error. The sign-off draws its 30 mismatch samples
 at tt only, where the worst reads -33.6 mV. A run of 30 samples at ff_hot
 with `signoff sim --samples 30` found one at -37.0 mV, outside the 36 mV
 that the accuracy row allows.
+
+## Buffer wiring coupled E into PB
+
+The first drawing of the buffer ran the tracks of each channel in
+alphabetical order. E then lay beside G and LOW_BIAS in the PMOS channel, and
+its trunk stood beside PB. With that extraction the lowest margin of the loop
+at ss_cold, on the break at E and 5 mA, fell from 47.9 to 44.8 degrees. The
+loss was found by removing groups of the extracted capacitors and rerunning
+the loop bench at ss_cold. All capacitors on PB were worth 2.7 degrees, and
+the one from E to PB alone 2.0 degrees. PB is a 50 nA diode with 2 pF, so
+near the crossover it is a few hundred kilohms and not a quiet node, and it
+also sets the amplifier's tail. The capacitors from G to the inner nets (X,
+LOW_GATE, LOW_BIAS, LOW_SOURCE, BOOST_LIMIT) were worth 0.8 degrees, and
+those from G to VIN and GND nothing.
+
+The tracks and trunks now keep E, G and PB apart from one another and from
+the inner nets, with VIN or GND beside each of them, and every channel has a
+GND track under G. ML5 stands beside M12, which shortens E and LOW_GATE.
+What remains lies mostly inside the wide devices, where the gates of ML5 and
+ML9 run between their sources and drains.
+
+| Drawing | E to PB | E to inner nets | G to inner nets | Lowest margin at ss_cold |
+|---|---|---|---|---|
+| Schematic with 100 fF on G and 20 fF on E | | | | 47.9 deg |
+| Alphabetical tracks | 3.6 fF | 12.7 fF | 19.6 fF | 44.8 deg |
+| E and G tracks apart, E trunk beside PB | 7.6 fF | 9.6 fF | 16.1 fF | 44.3 deg |
+| E, G and PB apart, GND under G | 0.2 fF | 10.1 fF | 17.4 fF | 46.6 deg |
+
+The margins come from `signoff sim signoff/invarail.toml loop --corner
+ss_cold` with the extracted buffer and amplifier. The drawn buffer is 75.4 um
+by 72.1 um (5439 um2), with 415 fF of extracted wiring, of which 83 fF is on
+G and 26 fF on E.
