@@ -289,6 +289,36 @@ ss_cold and 226 mV at that crossing on the schematic, and 16 um gave 210 mV
 but cost 7 degrees on the break at E at ss_cold and 5 mA. The drawn cell
 still has 4 um, so the crossing stays listed.
 
+## Crossings of the ranges
+
+Each block's shortest bench was run once at the four crossings of the
+specification's ranges, with the error amplifier, buffer and overshoot
+network simulated from their extraction. The command is
+`signoff sim bench/design.toml BENCH --corner CROSSING`, and the crossings
+are ss, 0 C, 5 V with high passives (ss_cold_high), ff, 70 C, 2.1 V with low
+passives (ff_hot_low), ss, 0 C, 2.1 V with low passives (ss_passives_low) and
+ff, 70 C, 5 V with high passives (ff_passives_high).
+
+| Block | Bench and figure | Limit | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|
+| Loop | loop, lowest phase margin | at least 45 deg | 45.2 deg | 46.9 deg | 50.9 deg | 48.6 deg |
+| Buffer | buffer, largest peaking | at most 3 dB | 0.04 dB | 0.20 dB | 0.04 dB | 0.04 dB |
+| Pass device and buffer | dropout at 20 mA | at most 250 mV | 263.6 mV | 110.0 mV | 248.8 mV | 120.9 mV |
+| Whole regulator | startup, settling | at most 1000 us | 529 us | 830 us | 928 us | 367 us |
+| Bias | bias, start | none | 47 us | 74 us | 85 us | 42 us |
+| Test load | test_load, load with bleed | none | 8.95 mA | 11.25 mA | 11.73 mA | 8.59 mA |
+| Overshoot network | discharge, M17 standing and peak | 100 to 250 nA, at least 1.5 uA | 192 nA, 3.68 uA | 116 nA, 2.05 uA | 192 nA, 3.40 uA | 116 nA, 2.22 uA |
+| Window comparator | window, half-width | 30 to 70 mV | 51.0 to 53.6 mV | 50.7 to 50.9 mV | 50.4 to 51.0 mV | 50.8 to 50.9 mV |
+
+Every block works at every crossing. The dropout misses at ss_cold_high,
+where G stops at 0.57 V because the amplifier's boosted cascode holds E at
+about 0.2 V, and the low-side path cannot take G further from there. A trial
+with ML9 doubled to 120 um gave 228.6 mV there with the buffer on its
+schematic, but the loop at ss_cold fell to 31.3 deg between 1 and 10 mA, so
+it was not kept. The case stays listed in the pending list. The accuracy,
+load step, supply rejection, ground current and function benches were not
+run at the crossings.
+
 ## Third load edge never placed at ff_hot
 
 With the smaller overshoot of the new loop, VOUT at ff_hot never rose 15 mV
