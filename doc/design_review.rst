@@ -153,8 +153,11 @@ Findings on the first whole circuit
        the buffer's gain and pole set a 5.5 degree margin.
      - serious
      - Open. The new amplifier lifts the margin there to 56 degrees, but the
-       path still owns G. A buffer that keeps it off cost 37 degrees at
-       30 uA with the new amplifier and was not kept.
+       path still owns G, because ML1 leaves LOW_BIAS near VIN at 2.1 V and
+       LOW_SOURCE floats to the no-load G. Five buffers that hold the path
+       back were tried. The best still let ML5 overtake M12 from 1 to 2 uA,
+       took the ff_hot undershoot to 98 mV and made the loop conditionally
+       stable at 3 to 30 uA, so none was kept.
      - ``phase_margin`` row at ss_cold, pending item
        ``buffer_low_side_path``.
    * - 15

@@ -345,6 +345,50 @@ the amplifier above, the loop bench at ss_cold read 89 degrees at no load but
 because E then sits near 0.4 V, where the output cascode runs out of
 headroom. That buffer was not kept. The finding stays open in the pending
 list until both cells are taken together.
+## Low-side path, second round
+
+The path's threshold at ss_cold comes from the supply, not from the
+reference stack. The stack needs more than 2.1 V at 50 nA, so ML1 leaves
+LOW_BIAS 70 mV below VIN, and ML4 carries only the 0.6 nA that ML5 draws, so
+LOW_SOURCE floats up to the no-load G. ML5 and M12 then see the same gate
+drive, and ML5 is 78 times stronger at equal drive. The table gives the
+operating points at ss_cold with the drawn amplifier, with currents in nA.
+
+| Load | G | E | LOW_SOURCE | M12 | ML5 | ML9 | M15 |
+|---|---|---|---|---|---|---|---|
+| 0 | 1.401 V | 0.775 V | 1.394 V | 0.009 | 0.61 | 40 | 0.49 |
+| 1 uA | 1.325 V | 0.769 V | 1.391 V | 0.002 | 0.65 | 42 | 3.1 |
+| 30 uA | 1.182 V | 0.691 V | 1.356 V | 0.000 | 1.7 | 119 | 79 |
+| 1 mA | 1.003 V | 0.474 V | 1.258 V | 0.001 | 26 | 2020 | 1980 |
+| 20 mA | 0.630 V | 0.252 V | 1.157 V | 0.000 | 335 | 28200 | 28100 |
+
+Above about 1 mA the path must keep its threshold, because the inner loop at
+1 to 5 mA and the dropout depend on it. Four candidates lowered the threshold
+only while E is high. Each made M12 twelve fingers of 0.5 um and added two
+switches with their gates on E, one passing an NB sink on LOW_SOURCE and one
+stealing part of ML1's current from LOW_BIAS. The figures come from
+`signoff sim signoff/invarail.toml BENCH --corner CORNER` with the amplifier
+and the overshoot network extracted and the buffer on its schematic.
+
+| Candidate | Change | Lowest margin tt, ss_cold, ff_hot | Undershoot ff_hot | M12 against ML5 at 1 uA | Result |
+|---|---|---|---|---|---|
+| Before | none | 51.6, 47.9, 51.8 deg | 93.1 mV | 0.002 against 0.65 nA | |
+| 1 | switches 20/0.5, sink 20 nA, steal 35 nA | 51.2, 47.4, 53.1 deg | 101.1 mV | 0.83 against 0.53 nA | undershoot missed |
+| 2 | 1 with a 4 nA sink on BOOST_LIMIT | 51.4, 47.0, 53.4 deg | not run | 0.83 against 0.53 nA | start-up at ss_cold 974 us |
+| 3 | 1 with an E-gated sink on BOOST_LIMIT | 51.8, 47.4, 52.7 deg | not run | 0.83 against 0.53 nA | 46.1 deg at ff_hot and 3 mA |
+| 4 | narrow switches, sink 10 nA, steal 40 nA | 51.4, 47.0, 52.8 deg | 98.0 mV | 0.77 against 0.54 nA | best, not kept |
+
+Candidate 4 met every row, but it was not kept. The path still supplies 35
+of the 42 nA that pull G down at 1 uA, and ML5 overtakes M12 between 1 and
+2 uA, so the path is weaker at light load but not off. The undershoot at
+ff_hot rose from 93.1 to 98.0 mV on the schematic buffer, 2 mV from the
+limit before the layout's wiring is added. Between 3 and 30 uA at ss_cold the
+phase of the loop broken at SENSE passes below -180 degrees at low frequency
+(-222 degrees at 1 Hz and 3 uA) and comes back to 62 degrees at the
+crossover, through the boost's path from M16 into the folds, so the loop
+became conditionally stable there. The buffer keeps its first low-side path,
+and the finding stays in the pending list.
+
 ## Generator shifts a device without its top gate contact
 
 With `topc 0` the kit's MOS generator centres the device's bounding box on
