@@ -166,8 +166,8 @@ Findings on the first whole circuit
      - serious
      - Fold sinks W=12 L=16 and mirror W=24 L=8. The spread at tt fell from
        17 to 12 mV sigma.
-     - ``accuracy`` row, 30 samples (still open at 2.1 V, where the
-       operating point lands on false states).
+     - ``accuracy`` row, 30 samples at every corner (met with the three
+       drawn cells extracted).
    * - 16
      - The accuracy bench printed only the ends of its load sweep.
      - moderate

@@ -23,49 +23,56 @@ sequencer tell the tester whether the loop recovers.
 ## Results
 
 Every figure below comes from `signoff run signoff/invarail.toml` as `.ci/run`
-made it on a fresh clone. The error amplifier and the overshoot network are
-simulated from their extracted layouts, and every other block from its
-schematic netlist with estimated wire loads, so signoff still calls the rows
-met on the schematic. The accuracy and window rows include 30 fixed-seed
-mismatch samples at each corner. The corner tt is typical process at 3.3 V
-and 27 C, ss_cold is slow process with high resistors and capacitors at
-2.1 V and 0 C, and ff_hot is fast process with low resistors and capacitors
-at 5.0 V and 70 C.
+made it on a fresh clone of the commit that added this table. The error
+amplifier, the buffer and the overshoot network are simulated from their
+extracted layouts, and every other block from its schematic netlist, so
+signoff words the rows as met on the schematic. The accuracy and window rows
+include 30 fixed-seed mismatch samples at each corner. The corner tt is
+typical process at 3.3 V and 27 C, ss_cold is slow process with high
+resistors and capacitors at 2.1 V and 0 C, and ff_hot is fast process with
+low resistors and capacitors at 5.0 V and 70 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Ground current at no load, 3.3 V | at most 2 uA | 0.905 uA | | | met |
 | Ground current, stretch | at most 1 uA | 0.905 uA | | | met |
-| Dropout at 20 mA | at most 250 mV | 166.7 mV | 245.2 mV | 114.3 mV | met |
-| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 51.6 deg | 47.9 deg | 51.8 deg | met |
-| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.04 dB | 0.09 dB | 0.04 dB | met |
-| Undershoot, 0 to 20 mA | at most 100 mV | 93.0 mV | 69.3 mV | 93.1 mV | met, buffer still schematic |
-| Overshoot, 20 mA to 0 | at most 60 mV | 22.8 mV | 27.2 mV | 21.2 mV | met, buffer still schematic |
-| Output accuracy | 1.728 to 1.872 V | 1.747 to 1.843 V | 1.737 to 1.846 V | 1.760 to 2.095 V | open |
+| Dropout at 20 mA | at most 250 mV | 164.9 mV | 244.7 mV | 113.3 mV | met |
+| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 51.6 deg | 46.6 deg | 51.7 deg | met |
+| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.04 dB | 0.08 dB | 0.04 dB | met |
+| Undershoot, 0 to 20 mA | at most 100 mV | 94.4 mV | 69.8 mV | 94.9 mV | met |
+| Overshoot, 20 mA to 0 | at most 60 mV | 22.6 mV | 26.7 mV | 20.9 mV | met |
+| Output accuracy | 1.728 to 1.872 V | 1.754 to 1.842 V | 1.742 to 1.845 V | 1.768 to 1.841 V | met |
 | Window half-width | 30 to 70 mV | 43.1 to 57.3 mV | 42.2 to 57.2 mV | 44.1 to 58.5 mV | met |
-| Supply rejection at 10 kHz, stretch | at least 40 dB | 37.3 dB | 21.6 dB | 45.1 dB | missed |
-| Regulation, whole circuit, typical | at most 4 % | 0.59 % | | | met |
-| Regulation, whole circuit | at most 4 % | 0.59 % | 1.15 % | 0.33 % | met |
+| Supply rejection at 10 kHz, stretch | at least 40 dB | 37.4 dB | 21.7 dB | 44.9 dB | missed |
+| Regulation, whole circuit, typical | at most 4 % | 0.60 % | | | met |
+| Regulation, whole circuit | at most 4 % | 0.60 % | 1.14 % | 0.33 % | met |
 | Self-test on a good part | 1 | 1 | 1 | 1 | met |
-| Start-up settling | at most 1000 us | 560 us | 958 us | 353 us | met |
+| Start-up settling | at most 1000 us | 561 us | 963 us | 353 us | met |
 
 The project adds two rows of its own. The held middle tap of the window moves
 by at most 2 mV at the output across the LOAD_EN edge (0.18, 0.13 and 0.35 mV
 at tt, ss_cold and ff_hot), and WIN_OK stays below 100 mV while TEST_EN is low
 (under a nanovolt at every corner). The load step bench also prints M17's
-peak current (2.6 uA at tt) and the recovery to within 10 mV of the no-load
-output after a 20 mA release (57 ms at tt). `signoff/error_amp.toml` and
+peak current (2.7 uA at tt) and the recovery to within 10 mV of the no-load
+output after a 20 mA release (54 ms at tt). `signoff/error_amp.toml` and
 `signoff/overshoot.toml` end SIGNOFF PASS, with DRC and LVS clean.
+`signoff/buffer.toml` ends SIGNOFF OPEN, with DRC and LVS clean and its own
+row on the lowest gate voltage listed.
+
+The planted circuit fault returns the bottom plates of Cc to E instead of
+FOLD_E, in the amplifier's schematic and its layout script alike, so LVS
+still matches. The loop bench catches it, with the phase margin down to
+9.4 deg at ss_cold in the same run. The planted layout fault is described
+with the overshoot network below.
 
 The verdict of the whole run is SIGNOFF OPEN. Every row that is not met, and
 every part that is not built yet (the Verilog-A model, the sequencer bench and
-flow, and the planted circuit and logic faults), is
-listed with its reason in `signoff/pending`, which CI prints at the end. The
-open row is the accuracy at 2.1 V and ff_hot, where the operating point of
-two samples lands on a false state that a start-up transient does not reach.
-The buffer's low-side path still holds G at ss_cold and light load, and the
-dropout is 251 mV at ss, 0 C and 5 V, a crossing run outside CI. The design
-notes give the details.
+flow, and the planted model and logic faults), is listed with its reason in
+`signoff/pending`, which CI prints at the end. The buffer's low-side path
+still holds G at ss_cold and light load, its gate only reaches 0.48 V there
+with E at the amplifier's floor, and the dropout is 263.6 mV at ss, 0 C and
+5 V, a crossing run outside CI. The design notes give the details and the
+table of crossings.
 
 ## Ports
 
@@ -201,18 +208,6 @@ The figures below are extracted.
 At ss_cold the low-side path takes over too late in E, and G reaches
 0.288 V only with E at 0.15 V. The whole circuit still meets the dropout
 there, and the row stays in the pending list together with the low-side path.
-
-The Results above come from a run with the schematic buffer. With the
-buffer's extraction in its place, `signoff sim signoff/invarail.toml BENCH
---corner CORNER` gives the figures below.
-
-| Figure | Corner | Schematic buffer | Extracted buffer |
-|---|---|---|---|
-| Lowest phase margin | tt | 51.6 deg | 51.6 deg |
-| Lowest phase margin | ss_cold | 47.9 deg | 46.6 deg |
-| Lowest phase margin | ff_hot | 51.8 deg | 51.7 deg |
-| Dropout at 20 mA | ss_cold | 245.2 mV | 244.7 mV |
-| Buffer peaking | tt | 0.04 dB | 0.04 dB |
 
 The extracted wiring first cost 3.1 degrees at ss_cold. The design notes
 give the cause.

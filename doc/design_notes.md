@@ -279,6 +279,13 @@ open.
    transient fallback of 3 ms (optran), both still ended on a false point,
    and the sweep took two minutes a sample.
 
+With the buffer simulated from its extraction as well, every operating point
+of the accuracy bench converged in the sign-off run, with no transient
+fallback in any of its 90 runs, and the row is met at every corner (1.7425 to
+1.8455 V over 30 samples). The bench is unchanged, so the convergence is a
+property of the extracted netlist and not a fix. If a change brings the
+fallback back, its log shows "Transient op started" before the high point.
+
 ## Dropout lost to the boosted cascode
 
 With up to 4 uA in M5 under boost, M5's Vdsat raises the floor of E, the
