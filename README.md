@@ -66,8 +66,8 @@ still matches. The loop bench catches it, with the phase margin down to
 with the overshoot network below.
 
 The verdict of the whole run is SIGNOFF OPEN. Every row that is not met, and
-every part that is not built yet (the Verilog-A model, the sequencer bench and
-flow, and the planted model and logic faults), is listed with its reason in
+every part that is not built yet (the Verilog-A model, the sequencer bench,
+and the planted model and logic faults), is listed with its reason in
 `signoff/pending`, which CI prints at the end. The buffer's low-side path
 still holds G at ss_cold and light load, its gate only reaches 0.48 V there
 with E at the amplifier's floor, and the dropout is 263.6 mV at ss, 0 C and
@@ -212,10 +212,34 @@ there, and the row stays in the pending list together with the low-side path.
 The extracted wiring first cost 3.1 degrees at ss_cold. The design notes
 give the cause.
 
+## Sequencer flow
+
+The sequencer goes through the stock OpenROAD flow on the sky130hd cells with
+`flow/run_flow.py`, which runs the flow in `build/flow` from `flow/config.mk`
+and `flow/sequencer.sdc`. The tester clock is timed at 1 MHz, the top of the
+100 kHz to 1 MHz range, with the tester's and the window comparator's ports
+at 20 % of the period. Every delay is derated by 5 %. The flow repairs and
+reports setup at the slow corner (ss, 100 C, 1.60 V) and hold at the fast
+corner (ff, -40 C, 1.95 V), which enclose the sequencer's supply from VOUT
+over 0 to 70 C. Synthesis reads the SystemVerilog with Yosys's read_slang.
+
+The script prints the figures below from the flow's own reports. Violations
+count the detailed router's DRC errors, its antenna violations and the
+markers of the flow's KLayout DRC on the final GDS. The flow's LVS target
+fails as installed, so the script does not run it. The figures come from
+`signoff sim signoff/invarail.toml flow`.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Routing and DRC violations | 0 | 0 | met |
+| Worst setup slack, slow corner, 5 % derate | at least 0 ns | 798.37 ns | met |
+| Worst hold slack, fast corner, 5 % derate | at least 0 ns | 0.206 ns | met |
+
 ## Building and testing
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout,
-Icarus Verilog, Verilator, Python 3 with pytest, and the sign-off command
+Icarus Verilog, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with its
+Yosys and OpenROAD, Python 3 with pytest, and the sign-off command
 `signoff`. The project does not contain or change `signoff`. Its last line is
 the verdict, and only SIGNOFF PASS is signed off.
 
@@ -225,6 +249,7 @@ the verdict, and only SIGNOFF PASS is signed off.
 | `make layout` | Runs each script in `layout/` in Magic and writes its GDS to `build/layout/` |
 | `make layout-images` | Draws the layouts and renders each GDS with KLayout into `doc/` |
 | `make test` | Runs the tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `python3 flow/run_flow.py` | Takes the sequencer through the OpenROAD flow in `build/flow` and prints its violations and slack |
 | `.ci/run` | Installs what the tests use and runs `make test`, also from an empty HOME |
 
 While you work on one block, run one bench at one corner, for example
@@ -239,6 +264,7 @@ While you work on one block, run one bench at one corner, for example
 | `bench/` | ngspice decks, one for each bench of the sign-off configurations, with the block benches in `bench/blocks/` |
 | `layout/` | Magic Tcl scripts that draw the drawn cells with the kit's device generators, and the KLayout script for their pictures |
 | `rtl/` | Sequencer, its d_cosim wrapper and its reset testbench |
+| `flow/` | OpenROAD flow script for the sequencer, with its configuration, constraints and slack report hook |
 | `tests/` | pytest tests, their cases and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the copy of the locked limits and the pending list |
 | `doc/` | Design review table, design notes and layout pictures |
