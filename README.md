@@ -239,9 +239,9 @@ fails as installed, so the script does not run it. The figures come from
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout,
 Icarus Verilog, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with its
-Yosys and OpenROAD, Python 3 with pytest, and the sign-off command
-`signoff`. The project does not contain or change `signoff`. Its last line is
-the verdict, and only SIGNOFF PASS is signed off.
+Yosys and OpenROAD, Python 3 with numpy, matplotlib and pytest, and the
+sign-off command `signoff`. The project does not contain or change `signoff`.
+Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
@@ -265,6 +265,7 @@ While you work on one block, run one bench at one corner, for example
 | `layout/` | Magic Tcl scripts that draw the drawn cells with the kit's device generators, and the KLayout script for their pictures |
 | `rtl/` | Sequencer, its d_cosim wrapper and its reset testbench |
 | `flow/` | OpenROAD flow script for the sequencer, with its configuration, constraints and slack report hook |
+| `datasheet/` | Measurements for the datasheet, which read the tables that ngspice writes with wrdata |
 | `tests/` | pytest tests, their cases and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the copy of the locked limits and the pending list |
 | `doc/` | Design review table, design notes and layout pictures |
