@@ -60,8 +60,9 @@ Findings of the plan review
      - serious
      - The window is relative to the held middle tap, a 1 mA bleed clears the
        leftover overshoot, and the sequencer decides two edges after the 16th.
-     - ``selftest`` row at every corner, ``window`` bench. The sequencer bench
-       around the model is not built yet and is listed.
+     - ``selftest`` row at every corner, ``window`` bench, ``sequencer_bench``
+       row with a good and a slow part of the model at 1 MHz and a good part
+       at 100 kHz.
    * - 6
      - The quiescent figure is misread while C_L still charges or discharges.
      - moderate
@@ -79,9 +80,8 @@ Findings of the plan review
      - moderate
      - TEST_EN must be low while VIN ramps, and a test starts on its rising
        edge.
-     - Icarus reset test (``tests/test_sequencer_reset.py``), ``function``
-       bench keeps TEST_EN low through start-up. The ``sequencer_reset`` row
-       needs its own bench and is listed.
+     - Icarus reset test in the ``sequencer`` bench, ``sequencer_reset`` row.
+       The ``function`` bench keeps TEST_EN low through start-up.
    * - 9
      - The ground-current items add to 1.05 uA, not the total stated.
      - moderate

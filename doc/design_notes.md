@@ -466,3 +466,24 @@ The margins come from `signoff sim signoff/invarail.toml loop --corner
 ss_cold` with the extracted buffer and amplifier. The drawn buffer is 75.4 um
 by 72.1 um (5439 um2), with 415 fF of extracted wiring, of which 83 fF is on
 G and 26 fF on E.
+
+## Sequencer bench ran without its sequencer
+
+The sequencer bench writes its own ngspice decks, and signoff fills in `$ROOT`
+only in the decks that it renders itself. With the d_cosim library named as
+`$ROOT/build/rtl/sequencer_cosim.so`, ngspice looked for it under its own
+code-model folder, printed that d_cosim failed to load it, and still ran the
+transient and exited 0. The bench now fills in the project's root when it
+includes `bench/sequencer.inc`, and it stops with an error when a log says
+that a library cannot be opened or failed to load.
+
+ngspice also accepts an unknown name on a `.model` line with only a warning.
+A misspelt slew parameter would turn the slow part into a good one, so the
+bench stops on that warning too.
+
+## Last point of a run before its stop time
+
+At 100 kHz the last point that ngspice wrote lay a rounding step before the
+stop time of 1.4 ms, and the bench stopped when it read the signals there.
+Each session is now judged up to its last written point, and the bench still
+fails when a run ends more than 0.1 % before its stop time.
