@@ -301,8 +301,12 @@ def run_reset_test():
     if not RESET_TEST.exists():
         raise RuntimeError(f"{RESET_TEST} is missing, run make rtl")
     run = subprocess.run(["vvp", "-n", str(RESET_TEST)], capture_output=True, text=True)
+
+    # Echo the test without its figures
+    # signoff reads every 'name = N' that a command prints, so only the sums
+    # below may carry the names of the rows.
     for line in run.stdout.splitlines():
-        print(f"  {line}")
+        print(f"  {line.replace(' = ', ' is ')}")
     failures = figure(run.stdout, "failures")
     unknown_outputs = figure(run.stdout, "unknown_outputs")
     if run.returncode != 0 or failures is None or unknown_outputs is None:

@@ -487,3 +487,11 @@ At 100 kHz the last point that ngspice wrote lay a rounding step before the
 stop time of 1.4 ms, and the bench stopped when it read the signals there.
 Each session is now judged up to its last written point, and the bench still
 fails when a run ends more than 0.1 % before its stop time.
+
+## Reset test figures read twice
+
+The sequencer bench first echoed the Icarus reset test's output as it was.
+signoff reads every `name = N` that a command prints, so under the planted
+logic fault it judged two values of `failures`, 84 from the reset test alone
+and 88 for the sum. The echo now writes `is` in place of the equals sign, and
+only the bench's own sums carry the names of the rows.
