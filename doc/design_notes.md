@@ -310,21 +310,38 @@ ff, 70 C, 5 V with high passives (ff_passives_high).
 |---|---|---|---|---|---|---|
 | Loop | loop, lowest phase margin | at least 45 deg | 45.2 deg | 46.9 deg | 50.9 deg | 48.6 deg |
 | Buffer | buffer, largest peaking | at most 3 dB | 0.04 dB | 0.20 dB | 0.04 dB | 0.04 dB |
-| Pass device and buffer | dropout at 20 mA | at most 250 mV | 263.6 mV | 110.0 mV | 248.8 mV | 120.9 mV |
+| Pass device and buffer | dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 253.4 mV | 110.6 mV | 256.8 mV | 114.6 mV |
 | Whole regulator | startup, settling | at most 1000 us | 529 us | 830 us | 928 us | 367 us |
 | Bias | bias, start | none | 47 us | 74 us | 85 us | 42 us |
 | Test load | test_load, load with bleed | none | 8.95 mA | 11.25 mA | 11.73 mA | 8.59 mA |
 | Overshoot network | discharge, M17 standing and peak | 100 to 250 nA, at least 1.5 uA | 192 nA, 3.68 uA | 116 nA, 2.05 uA | 192 nA, 3.40 uA | 116 nA, 2.22 uA |
 | Window comparator | window, half-width | 30 to 70 mV | 51.0 to 53.6 mV | 50.7 to 50.9 mV | 50.4 to 51.0 mV | 50.8 to 50.9 mV |
 
-Every block works at every crossing. The dropout misses at ss_cold_high,
-where G stops at 0.57 V because the amplifier's boosted cascode holds E at
-about 0.2 V, and the low-side path cannot take G further from there. A trial
+Every block works at every crossing. The dropout misses at both slow
+crossings, where G stops near 0.55 V because the amplifier's boosted cascode
+holds E at about 0.2 V, and the low-side path cannot take G further from
+there. The dropout row was rerun after the change of its nominal output
+described below. Before it, with the nominal taken at each crossing's own
+supply, ss_cold_high read 263.6 mV and ss_passives_low 248.8 mV. A trial
 with ML9 doubled to 120 um gave 228.6 mV there with the buffer on its
 schematic, but the loop at ss_cold fell to 31.3 deg between 1 and 10 mA, so
 it was not kept. The case stays listed in the pending list. The accuracy,
 load step, supply rejection, ground current and function benches were not
 run at the crossings.
+
+## Dropout measured from the corner's supply
+
+The dropout bench took its nominal output at the corner's own supply, where
+the plan defines it at 3.3 V. At ss_cold that supply is 2.1 V, where VOUT
+already sits 6 mV lower than at 3.3 V, so the 1 % limit fell with it and the
+dropout read 244.7 mV. The datasheet's dropout sweep, which starts at 3.3 V,
+found 253.4 mV for the same corner. The bench now sweeps down from 3.3 V at
+every corner, and the row misses at ss_cold by 3.4 mV. The cause is the gate
+floor of the buffer at ss, 0 C (see the crossings above and the buffer's own
+row). The attempts on it so far are M5 and M6 widened to 8 um (222 mV with the
+old nominal, schematic amplifier, but 7 degrees off the break at E), ML9
+doubled (31 degrees at ss_cold between 1 and 10 mA) and the low-side
+candidates of the second round, none of which moved the dropout.
 
 ## Third load edge never placed at ff_hot
 
