@@ -7,7 +7,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIG    := signoff/invarail.toml
 
-.PHONY: all netlist rtl layout layout-images test function signoff clean
+.PHONY: all netlist rtl layout layout-images test function signoff datasheet clean
 
 all: netlist rtl layout function
 
@@ -46,6 +46,11 @@ layout-images: layout
 # Run the whole circuit at the typical corner
 function: netlist rtl layout
 	signoff sim $(CONFIG) function --corner tt
+
+# Run the datasheet's sweeps and draw its plots, outside CI
+datasheet: netlist rtl layout
+	bash datasheet/sweep.sh
+	python3 datasheet/plot.py
 
 test:
 	bash tests/run_all.sh

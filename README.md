@@ -20,6 +20,9 @@ sequencer tell the tester whether the loop recovers.
   TEST_EN ─► window_comparator, test_load on VOUT ─ WIN_OK ─► sequencer ─ LOAD_EN
 ```
 
+The datasheet, with the electrical characteristics and the main curves, is
+`doc/datasheet.md`.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/invarail.toml` as `.ci/run`
@@ -292,6 +295,7 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off.
 | `make layout` | Runs each script in `layout/` in Magic and writes its GDS to `build/layout/` |
 | `make layout-images` | Draws the layouts and renders each GDS with KLayout into `doc/` |
 | `make test` | Runs the tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make datasheet` | Runs the datasheet's sweeps at the corners (`datasheet/sweep.sh`, outside CI) and draws the curves of `doc/datasheet.md` with `datasheet/plot.py` |
 | `python3 flow/run_flow.py` | Takes the sequencer through the OpenROAD flow in `build/flow` and prints its violations and slack |
 | `.ci/run` | Installs what the tests use and runs `make test`, also from an empty HOME |
 
@@ -308,7 +312,7 @@ While you work on one block, run one bench at one corner, for example
 | `layout/` | Magic Tcl scripts that draw the drawn cells with the kit's device generators, and the KLayout script for their pictures |
 | `rtl/` | Sequencer, its d_cosim wrapper and its reset testbench |
 | `flow/` | OpenROAD flow script for the sequencer, with its configuration, constraints and slack report hook |
-| `datasheet/` | Measurements for the datasheet, which read the tables that ngspice writes with wrdata |
+| `datasheet/` | The datasheet's sweep decks and configuration, the measurements that read the tables ngspice writes with wrdata, and the plotting script |
 | `tests/` | pytest tests, their cases and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the copy of the locked limits and the pending list |
 | `doc/` | Design review table, design notes and layout pictures |

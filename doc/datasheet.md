@@ -1,0 +1,140 @@
+# Invarail datasheet
+
+## Description
+
+Invarail is a 1.8 V, 20 mA low-dropout regulator on SKY130 for the always-on
+domain of an image sensor. It draws 0.9 uA from its supply at no load, so the
+domain can stay powered while the sensor sleeps. A folded-cascode error
+amplifier drives an adaptively biased source-follower buffer with shunt
+feedback, which drives a 3 mm PMOS pass device. The buffer's bias and the
+amplifier's bias rise with the load, so the loop stays stable from no load to
+20 mA with a 1 uF output capacitor. A transistor coupled to the pass gate
+through an RC network helps the output back down after a load release.
+
+For production test, a window comparator and a switched 10 mA load, both
+powered only while TEST_EN is high, let a small sequencer tell the tester
+whether the loop recovers from a load step. The result is one pass bit.
+
+```
+ VIN ─┬───────────┬─────────────┬──────────────┐
+      │           │             │              │
+    bias ─PB,NB─► error_amp ─E─► buffer ──G──► pass_device ──┬── VOUT ── load, 1 uF
+                  Cc to VOUT     BOOST ▲ to amp               │
+                      ▲                │   overshoot ◄── G ───┤  Cb on G, M17 on VOUT
+  VREF 0.9 V ─────────┘ FB ◄── divider ◄── SENSE ◄────────────┘  tied at the load
+  TEST_EN ─► window_comparator, test_load on VOUT ─ WIN_OK ─► sequencer ─ LOAD_EN
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VIN | supply | Input, 2.1 to 5.0 V |
+| VOUT | output | Regulated 1.8 V, up to 20 mA |
+| SENSE | input | Kelvin sense for the divider, tied to VOUT at the load |
+| GND | supply | Ground |
+| VREF | input | 0.9 V reference from outside |
+| TEST_EN | input | Powers the window comparator and the 1 mA bleed |
+| LOAD_EN | input | Adds the 10 mA test load while TEST_EN is high |
+| WIN_OK | output | High while VOUT is inside the window around its held value, held low while TEST_EN is low |
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply VIN | 2.1 | 3.3 | 5.0 | V |
+| Ambient temperature | 0 | 27 | 70 | C |
+| Reference VREF | | 0.9 | | V |
+| Load current | 0 | | 20 | mA |
+| Output capacitor | | 1 | | uF |
+| Output capacitor ESR | | 20 | | mOhm |
+| Sequencer supply and tester levels | 1.62 | 1.8 | 1.98 | V |
+| Tester clock | 0.1 | | 1 | MHz |
+
+## Electrical characteristics
+
+The figures come from the CI run of commit 7054cfe, `signoff run
+signoff/invarail.toml` on a fresh clone, unless the source column names the
+datasheet sweeps. The error amplifier, the buffer and the overshoot network
+are simulated from their extracted layouts, and the other blocks from their
+schematics. Minimum and maximum cover the corners tt (3.3 V, 27 C), ss_cold
+(slow, 2.1 V, 0 C, high resistors and capacitors) and ff_hot (fast, 5.0 V,
+70 C, low resistors and capacitors), and for the output voltage and the
+window 30 fixed-seed mismatch samples at each corner. Typical is tt without
+mismatch.
+
+| Parameter | Condition | Minimum | Typical | Maximum | Unit | Source |
+|---|---|---|---|---|---|---|
+| Ground current | no load, 3.3 V, test circuits off | | 0.905 | 2 (limit) | uA | CI run, tt only |
+| Output voltage | 0 to 20 mA, 2.1 to 5.0 V, mismatch | 1.742 | 1.794 | 1.846 | V | CI run, accuracy and quiescent benches |
+| Dropout | 20 mA, output 1 % low | 113.3 | 164.9 | 244.7 | mV | CI run |
+| Phase margin | 0 to 20 mA, both breaks | 46.6 | 51.6 | | deg | CI run |
+| Buffer peaking | 0 to 20 mA | | 0.04 | 0.08 | dB | CI run |
+| Undershoot | 0 to 20 mA, 1 us edge | | 94.4 | 94.9 | mV | CI run |
+| Overshoot | 20 mA to 0, 1 us edge | | 22.6 | 26.7 | mV | CI run |
+| Supply rejection | 10 kHz, 20 mA | 21.7 | 37.4 | | dB | CI run |
+| Regulation error, whole circuit | start-up, load steps, self-test | | 0.60 | 1.14 | % | CI run, function bench |
+| Start-up settling to 4 % | 1 ms supply ramp, no load | | 561 | 963 | us | CI run |
+| Window half-width at the output | either trip point, mismatch | 42.2 | | 58.5 | mV | CI run |
+| Held tap shift at LOAD_EN | referred to the output | | 0.18 | 0.35 | mV | CI run |
+| M17 peak current | 20 mA release | | 2.7 | | uA | CI run, load step bench |
+| Recovery to 10 mV | after a 20 mA release | | 54 | | ms | CI run, load step bench |
+
+The supply rejection misses the stretch goal of 40 dB at ss_cold and tt. The
+output voltage and the window are untrimmed.
+
+## Self-test
+
+The tester raises TEST_EN after VIN has settled, which powers the window
+comparator and a 1 mA bleed on VOUT. The sequencer counts the tester clock.
+
+| Step | Clock edge after TEST_EN is synchronised | Action |
+|---|---|---|
+| Bleed | 0 to 64 | The output settles on the 1 mA bleed |
+| Load | 64 | LOAD_EN rises, adds 10 mA and makes the window hold its middle tap |
+| Read | 16 after LOAD_EN | The sequencer captures WIN_OK |
+| Decide | 2 after the read | test_done rises with test_pass |
+
+A part passes when VOUT has come back inside the window 16 clock periods
+after the 10 mA step. Dropping TEST_EN clears the sequencer at once and
+removes the load.
+
+## Main curves
+
+The curves come from `make datasheet`, which runs the sweeps of
+`datasheet/sweep.sh` and draws them with `datasheet/plot.py`. That run is not
+part of CI. Its figures and its failures are listed in the datasheet record
+(`doc/datasheet_record.md`), which the plotting script writes.
+
+![Load and line regulation](datasheet/regulation.png)
+
+![Ground current against supply and temperature](datasheet/ground_current.png)
+
+![Dropout against load](datasheet/dropout.png)
+
+![Phase margin against load](datasheet/phase_margin.png)
+
+![Supply rejection against frequency](datasheet/psrr.png)
+
+![Load step](datasheet/load_step.png)
+
+![Start-up](datasheet/startup.png)
+
+## Layout
+
+The error amplifier, the buffer and the overshoot network are drawn by one
+Magic script each. Each passes the kit's DRC and matches its schematic in LVS.
+
+The areas are those of the CI run of commit 7054cfe.
+
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| error_amp | 33834 um2 | 2096 fF |
+| buffer | 5439 um2 | 415 fF |
+| overshoot | 6234 um2 | 204 fF |
+
+![Error amplifier layout](error_amp_layout.png)
+
+![Buffer layout](buffer_layout.png)
+
+![Overshoot network layout](overshoot_layout.png)
