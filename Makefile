@@ -7,9 +7,9 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIG    := signoff/invarail.toml
 
-.PHONY: all netlist rtl layout layout-images test function signoff datasheet clean
+.PHONY: all netlist rtl model layout layout-images test function signoff datasheet clean
 
-all: netlist rtl layout function
+all: netlist rtl model layout function
 
 # Netlist each leaf cell as a subcircuit
 netlist: $(NETLISTS)
@@ -24,6 +24,14 @@ build/netlist/%.spice: schematic/%.sch
 
 rtl:
 	@$(MAKE) -s -C rtl
+
+# Compile the Verilog-A model for ngspice
+model: build/model/invarail.osdi
+
+build/model/invarail.osdi: model/invarail.va
+	@mkdir -p $(@D)
+	@echo "model invarail"
+	@openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
 
 # Draw each cell from its Magic script
 # Every script runs on each call, since a patched script in a copied tree may look older than its GDS.
@@ -48,7 +56,7 @@ function: netlist rtl layout
 	signoff sim $(CONFIG) function --corner tt
 
 # Run the datasheet's sweeps and draw its plots, outside CI
-datasheet: netlist rtl layout
+datasheet: netlist rtl model layout
 	bash datasheet/sweep.sh
 	python3 datasheet/plot.py
 

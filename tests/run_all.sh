@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 # Build from source
 echo "== build netlists, logic and layouts"
-make -s netlist rtl
+make -s netlist rtl model
 make -s layout
 
 # Project tests

@@ -1,0 +1,160 @@
+// Invarail behavioural model
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
+    inout VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK;
+    electrical VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK;
+    electrical fb, e, g, kick, hold;
+
+    // Divider
+    parameter real divider_ratio = 0.5 from (0:1);
+    parameter real divider_resistance = 90e6 from (0:inf);
+
+    // Error amplifier, FB to E
+    parameter real amp_gain = 60 from (0:inf);
+    parameter real amp_pole1 = 5e3 from (0:inf);
+    parameter real amp_pole2 = 300e3 from (0:inf);
+    parameter real amp_coupling = 20 from [0:inf);
+    parameter real amp_offset = 0;
+    parameter real amp_rest = 0.8;
+    parameter real amp_floor = 0.1;
+    parameter real amp_headroom = 0.3;
+
+    // Buffer, E to G
+    parameter real buffer_rest = 1.4;
+    parameter real buffer_gain = 1.0 from (0:inf);
+    parameter real buffer_floor = 0.05;
+    parameter real buffer_source = 100e-9 from (0:inf);
+    parameter real buffer_source_slope = 1e-3 from [0:inf);
+    parameter real buffer_sink = 1e-6 from (0:inf);
+    parameter real buffer_sink_slope = 0.1 from [0:inf);
+    parameter real buffer_linear = 0.07 from (0:inf);
+    parameter real gate_capacitance = 10e-12 from (0:inf);
+
+    // Pass device, EKV-like PMOS with its width in the specific current
+    parameter real pass_specific = 5e-3 from (0:inf);
+    parameter real pass_threshold = 0.9;
+    parameter real pass_slope = 1.3 from (0:inf);
+
+    // Overshoot discharge through M17
+    parameter real m17_standing = 150e-9 from (0:inf);
+    parameter real m17_swing = 0.05 from (0:inf);
+    parameter real m17_coupling = 0.5 from [0:1];
+    parameter real m17_recovery = 4e-6 from (0:inf);
+
+    // Window comparator and test load
+    parameter real window_tap = 0.5 from (0:1);
+    parameter real window_low = 0.9722 from (0:1);
+    parameter real window_high = 1.0285 from (1:inf);
+    parameter real window_sharpness = 1e-3 from (0:inf);
+    parameter real window_track = 1e-6 from (0:inf);
+    parameter real window_droop = 1.0 from (0:inf);
+    parameter real window_output_resistance = 1e3 from (0:inf);
+    parameter real test_bleed = 1e-3 from [0:inf);
+    parameter real test_load = 10e-3 from [0:inf);
+    parameter real logic_threshold = 0.9;
+    parameter real logic_width = 0.05 from (0:inf);
+
+    // Supply
+    parameter real ground_current = 1e-6 from [0:inf);
+
+    real vin, vout, thermal, target, ceiling, e_out, g_target, g_top;
+    real x, weight, pass_current, source_current, sink_current, buffer_current;
+    real pinch, forward, reverse, m17_current, test_on, load_on, held, inside;
+    real alive;
+
+    // Smooth maximum and minimum
+    analog function real smooth_max;
+        input a, b, w;
+        real a, b, w;
+        smooth_max = 0.5 * (a + b + sqrt((a - b) * (a - b) + w * w));
+    endfunction
+
+    analog function real smooth_min;
+        input a, b, w;
+        real a, b, w;
+        smooth_min = 0.5 * (a + b - sqrt((a - b) * (a - b) + w * w));
+    endfunction
+
+    // Square of the EKV interpolation
+    analog function real ekv;
+        input v;
+        real v, soft;
+        begin
+            if (v > 40.0)
+                soft = v;
+            else
+                soft = ln(1.0 + exp(v));
+            ekv = soft * soft;
+        end
+    endfunction
+
+    analog begin
+        vin = V(VIN, GND);
+        vout = V(VOUT, GND);
+        thermal = $vt;
+        alive = 0.5 * (1.0 + tanh((vout - 0.2) / 0.05));
+
+        // Divider and second pole at FB
+        I(SENSE, GND) <+ V(SENSE, GND) / divider_resistance;
+        I(fb, GND) <+ V(fb, GND) - divider_ratio * V(SENSE, GND)
+            + ddt(V(fb, GND)) / (`M_TWO_PI * amp_pole2);
+
+        // Amplifier target within its output range
+        ceiling = smooth_max(vin - amp_headroom, amp_floor + 0.1, 0.02);
+        target = amp_rest + amp_gain * (V(fb, GND) - V(VREF, GND) - amp_offset);
+        target = smooth_min(smooth_max(target, amp_floor, 0.02), ceiling, 0.02);
+        e_out = smooth_min(smooth_max(V(e, GND), amp_floor, 0.02), ceiling, 0.02);
+
+        // Settle E through the first pole, with Cc coupling VOUT in above it.
+        // The second term pulls E back quickly once Cc drives it past its range.
+        I(e, GND) <+ V(e, GND) - target + 100.0 * (V(e, GND) - e_out)
+            + ddt(V(e, GND) - amp_coupling * vout) / (`M_TWO_PI * amp_pole1);
+
+        // Pass device
+        pinch = (V(VIN, g) - pass_threshold) / pass_slope;
+        forward = ekv(pinch / (2.0 * thermal));
+        reverse = ekv((pinch - V(VIN, VOUT)) / (2.0 * thermal));
+        pass_current = pass_specific * (forward - reverse);
+        I(VIN, VOUT) <+ pass_current;
+
+        // Buffer slew against the gate capacitance, limits following the load
+        g_top = vin;
+        g_target = buffer_rest + buffer_gain * (e_out - amp_rest);
+        g_target = smooth_min(smooth_max(g_target, buffer_floor, 0.02), g_top, 0.02);
+        source_current = buffer_source + buffer_source_slope * smooth_max(pass_current, 0.0, 1e-9);
+        sink_current = buffer_sink + buffer_sink_slope * smooth_max(pass_current, 0.0, 1e-9);
+        x = (g_target - V(g, GND)) / buffer_linear;
+        weight = 0.5 * (1.0 + tanh(4.0 * x));
+        buffer_current = tanh(x) * (sink_current + (source_current - sink_current) * weight);
+        I(g, GND) <+ ddt(gate_capacitance * V(g, GND)) - buffer_current;
+
+        // M17 kicked through Cb and recovering through Rb
+        I(kick, GND) <+ V(kick, GND) + m17_recovery * ddt(V(kick, GND) - m17_coupling * V(g, GND));
+        m17_current = m17_standing * limexp(V(kick, GND) / m17_swing);
+        I(VOUT, GND) <+ m17_current * alive;
+
+        // Test load, 1 mA bleed and 10 mA step
+        test_on = 0.5 * (1.0 + tanh((V(TEST_EN, GND) - logic_threshold) / logic_width));
+        load_on = 0.5 * (1.0 + tanh((V(LOAD_EN, GND) - logic_threshold) / logic_width));
+        I(VOUT, GND) <+ test_on * (test_bleed + load_on * test_load) * alive;
+
+        // Hold the middle tap when LOAD_EN rises
+        held = V(hold, GND) / window_tap;
+        I(hold, GND) <+ window_track * ddt(V(hold, GND))
+            + (V(hold, GND) - window_tap * vout) * ((1.0 - load_on) + load_on * window_track / window_droop);
+
+        // Trip points around the held value
+        inside = 0.5 * (1.0 + tanh((vout - window_low * held) / window_sharpness))
+            * 0.5 * (1.0 + tanh((window_high * held - vout) / window_sharpness));
+        I(WIN_OK, GND) <+ (V(WIN_OK, GND) - test_on * inside * vout) / window_output_resistance;
+
+        // Ground current and logic inputs
+        I(VIN, GND) <+ ground_current * tanh(vin / 0.2);
+        I(VREF, GND) <+ 1e-12 * V(VREF, GND);
+        I(TEST_EN, GND) <+ 1e-12 * V(TEST_EN, GND);
+        I(LOAD_EN, GND) <+ 1e-12 * V(LOAD_EN, GND);
+    end
+endmodule
