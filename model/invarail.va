@@ -6,7 +6,7 @@
 module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     inout VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK;
     electrical VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK;
-    electrical fb, e, g, kick, hold;
+    electrical fb, coupled, e, g, kick, hold;
 
     // Divider
     parameter real divider_ratio = 0.5 from (0:1);
@@ -17,12 +17,14 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     parameter real amp_pole1 = 5e3 from (0:inf);
     parameter real amp_pole2 = 300e3 from (0:inf);
     parameter real amp_coupling = 20 from [0:inf);
+    parameter real amp_coupling_pole = 40e3 from (0:inf);
     parameter real amp_offset = 0;
     parameter real amp_rest = 0.8;
     parameter real amp_floor = 0.1;
     parameter real amp_headroom = 0.3;
 
     // Buffer, E to G
+    parameter real buffer_input = 0.8;
     parameter real buffer_rest = 1.4;
     parameter real buffer_gain = 1.0 from (0:inf);
     parameter real buffer_floor = 0.05;
@@ -61,7 +63,7 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     parameter real ground_current = 1e-6 from [0:inf);
 
     real vin, vout, thermal, target, ceiling, e_out, g_target, g_top;
-    real x, weight, pass_current, source_current, sink_current, buffer_current;
+    real x, pull_down, pass_current, source_current, sink_current, buffer_current;
     real pinch, forward, reverse, m17_current, test_on, load_on, held, inside;
     real alive;
 
@@ -108,10 +110,14 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
         target = smooth_min(smooth_max(target, amp_floor, 0.02), ceiling, 0.02);
         e_out = smooth_min(smooth_max(V(e, GND), amp_floor, 0.02), ceiling, 0.02);
 
-        // Settle E through the first pole, with Cc coupling VOUT in above it.
+        // Couple VOUT into E through Cc, whose current M5 passes only up to its own corner
+        I(coupled, GND) <+ V(coupled, GND) + ddt(V(coupled, GND)) / (`M_TWO_PI * amp_coupling_pole)
+            - amp_coupling * ddt(vout) / (`M_TWO_PI * amp_pole1);
+
+        // Settle E through the first pole.
         // The second term pulls E back quickly once Cc drives it past its range.
         I(e, GND) <+ V(e, GND) - target + 100.0 * (V(e, GND) - e_out)
-            + ddt(V(e, GND) - amp_coupling * vout) / (`M_TWO_PI * amp_pole1);
+            + ddt(V(e, GND)) / (`M_TWO_PI * amp_pole1) - V(coupled, GND);
 
         // Pass device
         pinch = (V(VIN, g) - pass_threshold) / pass_slope;
@@ -122,13 +128,17 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
 
         // Buffer slew against the gate capacitance, limits following the load
         g_top = vin;
-        g_target = buffer_rest + buffer_gain * (e_out - amp_rest);
+        g_target = buffer_rest + buffer_gain * (e_out - buffer_input);
         g_target = smooth_min(smooth_max(g_target, buffer_floor, 0.02), g_top, 0.02);
         source_current = buffer_source + buffer_source_slope * smooth_max(pass_current, 0.0, 1e-9);
         sink_current = buffer_sink + buffer_sink_slope * smooth_max(pass_current, 0.0, 1e-9);
+        sink_current = smooth_max(sink_current, 2.0 * source_current, 1e-9);
+
+        // Pull G up with the fixed source, down through M14 growing exponentially to its limit
         x = (g_target - V(g, GND)) / buffer_linear;
-        weight = 0.5 * (1.0 + tanh(4.0 * x));
-        buffer_current = tanh(x) * (sink_current + (source_current - sink_current) * weight);
+        pull_down = sink_current * source_current * limexp(-x)
+            / (sink_current - source_current + source_current * limexp(-x));
+        buffer_current = source_current - pull_down;
         I(g, GND) <+ ddt(gate_capacitance * V(g, GND)) - buffer_current;
 
         // M17 kicked through Cb and recovering through Rb

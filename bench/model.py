@@ -1,0 +1,505 @@
+# Model agreement bench
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+FOLDER = Path(os.environ["SIGNOFF_DIR"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+CORNER = os.environ["SIGNOFF_CORNER"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+VREF = float(os.environ["SIGNOFF_VREF"])
+VOUT = 1.8
+STEP = 20e-3
+LIGHT = 0.2e-6
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|failed!|no such vector|simulation\(s\) aborted|"
+                     r"unable to open|not a valid .* line|undefined parameter|too (few|many) parameters", re.I)
+
+BIAS = """
+* PB and NB from unit diodes at the bias cell's 50 nA
+Ipb pb 0 50n
+Xpb_diode pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xpb_decouple vin pb sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+Inb vin nb 50n
+Xnb_diode nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xnb_decouple nb 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+"""
+
+BOOST = """
+* Amplifier's boost diode MD with CB on BOOST
+Xboost boost boost 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+Xboost_filter boost 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+"""
+
+REGULATOR = """
+* Supply and reference through their source impedances
+Vsupply supply 0 {vdd}
+Rsupply supply vin 1
+Vreference reference 0 {vref}
+Rreference reference vref 1k
+
+* Output capacitor, test circuits off, load step of the load step bench
+Cout vout esr 1u
+Resr esr 0 20m
+Rtest_en test_en 0 10k
+Rload_en load_en 0 10k
+Iload vout 0 pwl(0 0 50u 0 51u 20m)
+
+.control
+tran 0.1u 200u 0 0.5u
+meas tran vout_idle find v(vout) at=49u
+meas tran vout_low min v(vout) from=50u to=200u
+let undershoot_mv = (vout_idle - vout_low) * 1000
+echo "undershoot_mv = $&undershoot_mv"
+.endc
+"""
+
+
+def say(text):
+    print(f"[model {CORNER}] {text}", flush=True)
+
+
+def simulate(name, body, cells=True):
+    """Run one deck in the bench's folder and return its printed values."""
+    deck = FOLDER / f"{name}.sp"
+    log = FOLDER / f"{name}.log"
+    includes = f'.include "{HEADER}"\n' + (f'.include "{NETLIST}"\n' if cells else "")
+    deck.write_text(f"Model bench {name}\n{includes}{body}\n.end\n")
+    say(f"simulating {name}")
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=FOLDER)
+    text = log.read_text(errors="replace")
+    problems = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or problems:
+        raise RuntimeError(f"{name} failed at {CORNER} ({problems[0] if problems else f'exit {done.returncode}'}), see {log}")
+    found = {}
+    for match in map(VALUE.match, text.splitlines()):
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2].rstrip(","))
+            except ValueError:
+                pass
+    return found
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise RuntimeError(f"missing figure {', '.join(missing)} at {CORNER}")
+    return [values[name] for name in names]
+
+
+# Pass device
+
+def ekv(v):
+    soft = v if v > 40 else math.log1p(math.exp(v))
+    return soft * soft
+
+
+def pass_current(vsg, vsd, specific, threshold, slope, thermal):
+    pinch = (vsg - threshold) / slope
+    return specific * (ekv(pinch / (2 * thermal)) - ekv((pinch - vsd) / (2 * thermal)))
+
+
+def fit_pass(points, thermal):
+    """Fit the EKV threshold and slope on a grid, with the specific current in closed form."""
+    best = None
+    for i in range(201):
+        threshold = 0.2 + i * 0.006
+        for j in range(81):
+            slope = 1.0 + j * 0.0125
+            shapes = [math.log(pass_current(vsg, VDD - VOUT, 1.0, threshold, slope, thermal)) for vsg, _ in points]
+            offset = sum(math.log(current) - shape for (_, current), shape in zip(points, shapes)) / len(points)
+            error = sum((math.log(current) - shape - offset) ** 2 for (_, current), shape in zip(points, shapes))
+            if best is None or error < best[0]:
+                best = (error, math.exp(offset), threshold, slope)
+    return best[1:]
+
+
+def gate_for(current, fit, thermal):
+    """Find the gate voltage that gives a pass current, by bisection on Vsg."""
+    low, high = 0.0, VDD
+    for _ in range(60):
+        middle = (low + high) / 2
+        if pass_current(middle, VDD - VOUT, *fit, thermal) < current:
+            low = middle
+        else:
+            high = middle
+    return VDD - (low + high) / 2
+
+
+def run_pass():
+    drives = [v / 10 for v in range(5, 40) if v / 10 < VDD - 0.05]
+    lines = "\n".join(f"meas dc pass{k} find i(Vout) at={drive:.3f}" for k, drive in enumerate(drives))
+    values = simulate("pass_device", f"""
+Vsupply vin 0 {{vdd}}
+Vdrive drive 0 1
+Egate g 0 vin drive 1
+Vout vout 0 {VOUT}
+Xdut vin g vout pass_device
+
+* Divider on the regulated output
+Vsense sense 0 {VOUT}
+Xdivider sense fb 0 divider
+
+.control
+dc Vdrive 0.4 {VDD - 0.05:.3f} 0.01
+{lines}
+op
+let divider_ratio = v(fb) / v(sense)
+let divider_resistance = -v(sense) / i(Vsense)
+echo "divider_ratio = $&divider_ratio"
+echo "divider_resistance = $&divider_resistance"
+.endc
+""")
+    points = [(drive, values[f"pass{k}"]) for k, drive in enumerate(drives) if f"pass{k}" in values]
+    points = [(vsg, current) for vsg, current in points if 1e-8 < current < 40e-3]
+    if len(points) < 5:
+        raise RuntimeError(f"pass device gave {len(points)} usable points at {CORNER}")
+    return points, need(values, "divider_ratio", "divider_resistance")
+
+
+# Error amplifier
+
+def run_amplifier():
+    values = simulate("error_amp", f"""
+Vsupply vin 0 {{vdd}}
+{BIAS}
+* Reference from the bench, FB from the divider on a driven SENSE
+Vref vref_source 0 {{vref}}
+Rref vref_source vref 1k
+Vsense sense 0 dc {{2*vref}} ac 1
+Xdivider sense fb 0 divider
+
+* Output held at its regulated value
+Vout vout_source 0 dc {VOUT} ac 0
+Rout vout_source vout 1k
+
+* Next stage, the buffer's follower M12 in its own well, fed from VIN
+Xfollower 0 e follower follower sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+Rfollower vin follower 10Meg
+
+Xdut vin 0 vref fb e vout pb nb boost error_amp
+
+.control
+dc Vsense {2 * VREF - 0.2:.4f} {2 * VREF + 0.2:.4f} 400u
+let e_low = v(e)[0]
+let e_high = v(e)[length(v(e)) - 1]
+let e_mid = (e_low + e_high) / 2
+echo "amp_floor = $&e_low"
+echo "amp_top = $&e_high"
+meas dc sense_mid when v(e)=$&e_mid
+alter vsense dc = $&sense_mid
+op
+let amp_offset = v(fb) - {VREF}
+let amp_rest = v(e)
+echo "amp_offset = $&amp_offset"
+echo "amp_rest = $&amp_rest"
+
+* Gain and poles from SENSE to E, with the divider's pole
+ac dec 40 0.1 1G
+let gain = mag(v(e))
+let phase = cph(v(e)) - cph(v(e))[0]
+meas ac sense_gain find gain at=0.1
+let corner = sense_gain / sqrt(2)
+meas ac amp_pole1 when gain=$&corner fall=1
+meas ac amp_pole2 when phase=-2.35619 fall=1
+
+* Coupling from VOUT to E through Cc
+alter vsense acmag = 0
+alter vout acmag = 1
+ac dec 40 1 100Meg
+let coupling = mag(v(e) / v(vout))
+wrdata {FOLDER}/coupling.txt coupling
+.endc
+""")
+    names = ["sense_gain", "amp_pole1", "amp_pole2", "amp_offset", "amp_rest", "amp_floor", "amp_top"]
+    found = dict(zip(names, need(values, *names)))
+
+    # Take the plateau of Cc's path and the corner above it, where M5's transconductance stops it
+    curve = [[float(word) for word in line.split()] for line in (FOLDER / "coupling.txt").read_text().splitlines()[1:] if line.strip()]
+    peak = max(range(len(curve)), key=lambda k: curve[k][1])
+    found["amp_coupling"] = curve[peak][1]
+    above = [frequency for frequency, coupling in curve[peak:] if coupling < curve[peak][1] / math.sqrt(2)]
+    if not above:
+        raise RuntimeError(f"no corner above the coupling plateau at {CORNER}")
+    found["amp_coupling_pole"] = above[0]
+    return found
+
+
+# Buffer
+
+def run_buffer(g_light, g_heavy, e_low, e_high):
+    static = simulate("buffer_static", f"""
+Vsupply vin 0 {{vdd}}
+{BIAS}{BOOST}
+Vinput e 0 1
+Xpass vin g vout pass_device
+Vout vout 0 {VOUT}
+Xdut vin 0 e g pb nb boost buffer
+
+.control
+dc Vinput 0 {VDD - 0.2:.3f} 0.005
+meas dc e_light when v(g)={g_light:.4f} cross=last
+meas dc e_heavy when v(g)={g_heavy:.4f} cross=last
+let buffer_floor = v(g)[0]
+echo "buffer_floor = $&buffer_floor"
+.endc
+""")
+    e_light, e_heavy, floor = need(static, "e_light", "e_heavy", "buffer_floor")
+    values = simulate("buffer_drive", f"""
+Vsupply vin 0 {{vdd}}
+{BIAS}{BOOST}
+Vinput e 0 {e_high:.4f}
+Vhold g 0 dc {g_light:.4f} ac 1
+Xpass vin g vout pass_device
+Vout vout 0 {VOUT}
+Xdut vin 0 e g pb nb boost buffer
+
+.control
+* Source and sink limits at light and heavy load
+op
+let source_light = i(Vhold)
+echo "source_light = $&source_light"
+alter vhold dc = {g_heavy:.4f}
+op
+let source_heavy = i(Vhold)
+echo "source_heavy = $&source_heavy"
+alter vinput dc = {e_low:.4f}
+op
+let sink_heavy = -i(Vhold)
+echo "sink_heavy = $&sink_heavy"
+alter vhold dc = {g_light:.4f}
+op
+let sink_light = -i(Vhold)
+echo "sink_light = $&sink_light"
+
+* Transconductance and gate capacitance at the light-load point
+alter vinput dc = {e_light - 0.005:.4f}
+op
+let current_low = i(Vhold)
+echo "current_low = $&current_low"
+alter vinput dc = {e_light + 0.005:.4f}
+op
+let current_high = i(Vhold)
+echo "current_high = $&current_high"
+alter vinput dc = {e_light:.4f}
+ac lin 1 100k 100k
+let capacitance_light = abs(imag(i(Vhold))) / (2 * pi * 100k)
+echo "capacitance_light = $&capacitance_light"
+alter vhold dc = {g_heavy:.4f}
+alter vinput dc = {e_heavy:.4f}
+ac lin 1 100k 100k
+let capacitance_heavy = abs(imag(i(Vhold))) / (2 * pi * 100k)
+echo "capacitance_heavy = $&capacitance_heavy"
+.endc
+""")
+    names = ["source_light", "source_heavy", "sink_light", "sink_heavy", "current_low", "current_high", "capacitance_light", "capacitance_heavy"]
+    found = dict(zip(names, need(values, *names)), e_light=e_light, e_heavy=e_heavy, buffer_floor=floor)
+    found["transconductance"] = abs(found["current_high"] - found["current_low"]) / 0.01
+    return found
+
+
+# Overshoot network
+
+def run_overshoot():
+    values = simulate("overshoot", """
+.param g_low={vdd-1.3}
+Vout vout 0 1.8
+Vsupply supply 0 {vdd}
+Ireference supply nb 50n
+Xreference nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Xdecouple nb 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+
+* Pass gate rising 0.3 V in 1 us, as on a 20 mA release
+Vgate gate_drive 0 PWL(0 {g_low} 200u {g_low} 201u {g_low+0.3})
+Rgate gate_drive g 10k
+Xdut 0 g vout nb overshoot
+
+* Replica of M17 on its gate voltage, to read its current
+Egate replica_gate 0 xdut.sense_gate 0 1
+Vreplica vout replica_d 0
+Xreplica replica_d replica_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
+
+.control
+tran 0.05u 300u 0 0.2u
+meas tran standing avg i(Vreplica) from=150u to=200u
+meas tran peak max i(Vreplica) from=200u to=300u
+meas tran gate_before find v(xdut.sense_gate) at=200u
+meas tran gate_top max v(xdut.sense_gate) from=200u to=300u
+let kick = gate_top - gate_before
+let decayed = gate_before + kick / exp(1)
+meas tran decay_at when v(xdut.sense_gate)=$&decayed fall=1 from=201u
+let m17_recovery = decay_at - 201u
+echo "m17_standing = $&standing"
+echo "m17_peak = $&peak"
+echo "m17_kick = $&kick"
+echo "m17_recovery = $&m17_recovery"
+.endc
+""")
+    return dict(zip(["m17_standing", "m17_peak", "m17_kick", "m17_recovery"],
+                    need(values, "m17_standing", "m17_peak", "m17_kick", "m17_recovery")))
+
+
+# Window comparator and test load
+
+def run_window():
+    values = simulate("window", """
+.param settled=1.8
+Vrail rail 0 PWL(0 {settled} 300u {settled} 2.3m {settled-0.1} 2.35m {settled-0.1} 2.55m {settled} 2.8m {settled} 4.8m {settled+0.1})
+Rrail rail vout 1
+Cout vout 0 1u
+Xstrip vdd_node nb 0 sky130_fd_pr__res_high_po W=0.35 L=50000
+Vdd vdd_node 0 {vdd}
+Xdiode nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+Vtest test_drive 0 PWL(0 0 10u 0 10.02u 1.8)
+Rtest test_drive test_en 3k
+Vload load_drive 0 PWL(0 0 200u 0 200.02u 1.8)
+Rload load_drive load_en 3k
+Xwindow vout 0 test_en load_en win_ok nb window_comparator
+Xload vout 0 test_en load_en test_load
+
+.control
+tran 1u 4.85m 0 2u
+meas tran bleed avg i(Vrail) from=150u to=195u
+meas tran loaded avg i(Vrail) from=250u to=295u
+meas tran held find v(vout) at=199u
+meas tran vout_lower find v(vout) when v(win_ok)=0.9 fall=1 td=300u
+meas tran vout_upper find v(vout) when v(win_ok)=0.9 fall=1 td=2.8m
+let window_low = vout_lower / held
+let window_high = vout_upper / held
+let test_bleed = -bleed
+let test_load = bleed - loaded
+echo "window_low = $&window_low"
+echo "window_high = $&window_high"
+echo "test_bleed = $&test_bleed"
+echo "test_load = $&test_load"
+.endc
+""")
+    return dict(zip(["window_low", "window_high", "test_bleed", "test_load"],
+                    need(values, "window_low", "window_high", "test_bleed", "test_load")))
+
+
+# Fit
+
+def fit(corner_temp):
+    thermal = 1.380649e-23 * (corner_temp + 273.15) / 1.602176634e-19
+    say("fitting the pass device")
+    points, (divider_ratio, divider_resistance) = run_pass()
+    specific, threshold, slope = fit_pass(points, thermal)
+    pass_fit = (specific, threshold, slope)
+    worst = max(abs(math.log(pass_current(vsg, VDD - VOUT, *pass_fit, thermal) / current)) for vsg, current in points)
+    say(f"pass device fit within {100 * (math.exp(worst) - 1):.0f} % over {len(points)} points")
+    g_light = gate_for(LIGHT, pass_fit, thermal)
+    g_heavy = gate_for(STEP, pass_fit, thermal)
+
+    say("measuring the error amplifier")
+    amp = run_amplifier()
+    say("measuring the buffer")
+    buffer = run_buffer(g_light, g_heavy, amp["amp_floor"], amp["amp_top"])
+    say("measuring the overshoot network")
+    overshoot = run_overshoot()
+    say("measuring the window comparator and the test load")
+    window = run_window()
+
+    # Slew limits as straight lines in the load
+    source_slope = max((buffer["source_heavy"] - buffer["source_light"]) / (STEP - LIGHT), 0.0)
+    sink_slope = max((buffer["sink_heavy"] - buffer["sink_light"]) / (STEP - LIGHT), 0.0)
+    source = max(buffer["source_light"] - source_slope * LIGHT, 1e-12)
+    sink = max(buffer["sink_light"] - sink_slope * LIGHT, 1e-12)
+    buffer_gain = (g_light - g_heavy) / (buffer["e_light"] - buffer["e_heavy"])
+    linear = buffer_gain * buffer["source_light"] * (1 - buffer["source_light"] / buffer["sink_light"]) / buffer["transconductance"]
+
+    # M17's gate follows a first-order high pass, so undo its decay during the 1 us edge
+    edge = 1e-6
+    recovery = overshoot["m17_recovery"]
+    coupling = overshoot["m17_kick"] * edge / (0.3 * recovery * (1 - math.exp(-edge / recovery)))
+    swing = overshoot["m17_kick"] / math.log(overshoot["m17_peak"] / overshoot["m17_standing"])
+
+    return {
+        "divider_ratio": divider_ratio,
+        "divider_resistance": divider_resistance,
+        "amp_gain": amp["sense_gain"] / divider_ratio,
+        "amp_pole1": amp["amp_pole1"],
+        "amp_pole2": amp["amp_pole2"],
+        "amp_coupling": amp["amp_coupling"],
+        "amp_coupling_pole": amp["amp_coupling_pole"],
+        "amp_offset": amp["amp_offset"],
+        "amp_rest": amp["amp_rest"],
+        "amp_floor": amp["amp_floor"],
+        "amp_headroom": VDD - amp["amp_top"],
+        "buffer_input": buffer["e_light"],
+        "buffer_rest": g_light,
+        "buffer_gain": buffer_gain,
+        "buffer_floor": buffer["buffer_floor"],
+        "buffer_source": source,
+        "buffer_source_slope": source_slope,
+        "buffer_sink": sink,
+        "buffer_sink_slope": sink_slope,
+        "buffer_linear": linear,
+        "gate_capacitance": (buffer["capacitance_light"] + buffer["capacitance_heavy"]) / 2,
+        "pass_specific": specific,
+        "pass_threshold": threshold,
+        "pass_slope": slope,
+        "m17_standing": overshoot["m17_standing"],
+        "m17_swing": swing,
+        "m17_coupling": min(coupling, 1.0),
+        "m17_recovery": recovery,
+        "window_low": window["window_low"],
+        "window_high": window["window_high"],
+        "test_bleed": window["test_bleed"],
+        "test_load": window["test_load"],
+    }
+
+
+# Load steps
+
+def transistor_step():
+    return simulate("transistor_step", f"""
+.include "{ROOT}/netlist/invarail.spice"
+Xdut vin vout vout 0 vref test_en load_en win_ok invarail
+.save v(vout) v(xdut.g) v(xdut.e)
+{REGULATOR}""")
+
+
+def model_step(parameters):
+    card = "\n".join(f"+ {name}={value:.6g}" for name, value in parameters.items())
+    return simulate("model_step", f"""
+.model invarail_fitted invarail
+{card}
+Nmodel vin vout vout 0 vref test_en load_en win_ok invarail_fitted
+.save v(vout) v(nmodel.g) v(nmodel.e)
+{REGULATOR}""", cells=False)
+
+
+def main():
+    say(f"corner {CORNER}, {VDD} V, {os.environ['SIGNOFF_TEMP']} C")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        whole = pool.submit(transistor_step)
+        parameters = fit(float(os.environ["SIGNOFF_TEMP"]))
+        for name, value in parameters.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        say("running the load step on the model")
+        model = need(model_step(parameters), "undershoot_mv")[0]
+        say("waiting for the load step on the transistors")
+        transistors = need(whole.result(), "undershoot_mv")[0]
+
+    print(f"model_undershoot_mv = {model:.4g}", flush=True)
+    print(f"transistor_undershoot_mv = {transistors:.4g}", flush=True)
+    print(f"undershoot_error_pct = {abs(model - transistors) / transistors * 100:.4g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, KeyError, ValueError, ZeroDivisionError) as error:
+        print(f"model bench failed: {error}", flush=True)
+        sys.exit(1)
