@@ -169,8 +169,8 @@ echo "divider_resistance = $&divider_resistance"
 
 # Error amplifier
 
-def run_amplifier():
-    values = simulate("error_amp", f"""
+def run_amplifier(name, boost):
+    values = simulate(name, f"""
 Vsupply vin 0 {{vdd}}
 {BIAS}
 * Reference from the bench, FB from the divider on a driven SENSE
@@ -186,6 +186,9 @@ Rout vout_source vout 1k
 * Next stage, the buffer's follower M12 in its own well, fed from VIN
 Xfollower 0 e follower follower sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 Rfollower vin follower 10Meg
+
+* Boost current of the buffer at this load
+Iboost vin boost {boost:.6g}
 
 Xdut vin 0 vref fb e vout pb nb boost error_amp
 
@@ -218,14 +221,14 @@ alter vsense acmag = 0
 alter vout acmag = 1
 ac dec 40 1 100Meg
 let coupling = mag(v(e) / v(vout))
-wrdata {FOLDER}/coupling.txt coupling
+wrdata {FOLDER}/{name}_coupling.txt coupling
 .endc
 """)
     names = ["sense_gain", "amp_pole1", "amp_pole2", "amp_offset", "amp_rest", "amp_floor", "amp_top"]
     found = dict(zip(names, need(values, *names)))
 
     # Take the plateau of Cc's path and the corner above it, where M5's transconductance stops it
-    curve = [[float(word) for word in line.split()] for line in (FOLDER / "coupling.txt").read_text().splitlines()[1:] if line.strip()]
+    curve = [[float(word) for word in line.split()] for line in (FOLDER / f"{name}_coupling.txt").read_text().splitlines() if line.strip()]
     peak = max(range(len(curve)), key=lambda k: curve[k][1])
     found["amp_coupling"] = curve[peak][1]
     above = [frequency for frequency, coupling in curve[peak:] if coupling < curve[peak][1] / math.sqrt(2)]
@@ -258,11 +261,12 @@ echo "buffer_floor = $&buffer_floor"
     values = simulate("buffer_drive", f"""
 Vsupply vin 0 {{vdd}}
 {BIAS}{BOOST}
-Vinput e 0 {e_high:.4f}
+Vboost boost_out boost 0
+Vinput e 0 dc {e_high:.4f} ac 0
 Vhold g 0 dc {g_light:.4f} ac 1
 Xpass vin g vout pass_device
 Vout vout 0 {VOUT}
-Xdut vin 0 e g pb nb boost buffer
+Xdut vin 0 e g pb nb boost_out buffer
 
 .control
 * Source and sink limits at light and heavy load
@@ -282,7 +286,8 @@ op
 let sink_light = -i(Vhold)
 echo "sink_light = $&sink_light"
 
-* Transconductance and gate capacitance at the light-load point
+* Transconductance, its corner and the gate capacitance at the light-load point.
+* The capacitance is read at 3 MHz, above the buffer's own loop, whose phase lag would add to it.
 alter vinput dc = {e_light - 0.005:.4f}
 op
 let current_low = i(Vhold)
@@ -292,19 +297,37 @@ op
 let current_high = i(Vhold)
 echo "current_high = $&current_high"
 alter vinput dc = {e_light:.4f}
-ac lin 1 100k 100k
-let capacitance_light = abs(imag(i(Vhold))) / (2 * pi * 100k)
+ac lin 1 3Meg 3Meg
+let capacitance_light = abs(imag(i(Vhold))) / (2 * pi * 3Meg)
 echo "capacitance_light = $&capacitance_light"
+alter vhold acmag = 0
+alter vinput acmag = 1
+ac dec 20 10 100Meg
+let transadmittance = mag(i(Vhold))
+wrdata {FOLDER}/buffer_transconductance.txt transadmittance
+alter vinput acmag = 0
+alter vhold acmag = 1
 alter vhold dc = {g_heavy:.4f}
 alter vinput dc = {e_heavy:.4f}
-ac lin 1 100k 100k
-let capacitance_heavy = abs(imag(i(Vhold))) / (2 * pi * 100k)
+op
+let boost_heavy = i(Vboost)
+echo "boost_heavy = $&boost_heavy"
+ac lin 1 3Meg 3Meg
+let capacitance_heavy = abs(imag(i(Vhold))) / (2 * pi * 3Meg)
 echo "capacitance_heavy = $&capacitance_heavy"
 .endc
 """)
-    names = ["source_light", "source_heavy", "sink_light", "sink_heavy", "current_low", "current_high", "capacitance_light", "capacitance_heavy"]
+    names = ["source_light", "source_heavy", "sink_light", "sink_heavy", "current_low", "current_high", "capacitance_light",
+             "capacitance_heavy", "boost_heavy"]
     found = dict(zip(names, need(values, *names)), e_light=e_light, e_heavy=e_heavy, buffer_floor=floor)
     found["transconductance"] = abs(found["current_high"] - found["current_low"]) / 0.01
+
+    # Take the corner of the pull-down's transconductance, set by the buffer's inner nodes
+    curve = [[float(word) for word in line.split()] for line in (FOLDER / "buffer_transconductance.txt").read_text().splitlines() if line.strip()]
+    below = [frequency for frequency, admittance in curve if admittance < curve[0][1] / math.sqrt(2)]
+    if not below:
+        raise RuntimeError(f"no corner in the buffer's transconductance at {CORNER}")
+    found["buffer_pole"] = below[0]
     return found
 
 
@@ -324,15 +347,11 @@ Vgate gate_drive 0 PWL(0 {g_low} 200u {g_low} 201u {g_low+0.3})
 Rgate gate_drive g 10k
 Xdut 0 g vout nb overshoot
 
-* Replica of M17 on its gate voltage, to read its current
-Egate replica_gate 0 xdut.sense_gate 0 1
-Vreplica vout replica_d 0
-Xreplica replica_d replica_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097
-
 .control
 tran 0.05u 300u 0 0.2u
-meas tran standing avg i(Vreplica) from=150u to=200u
-meas tran peak max i(Vreplica) from=200u to=300u
+let drawn = -i(Vout)
+meas tran standing avg drawn from=150u to=200u
+meas tran peak max drawn from=200u to=300u
 meas tran gate_before find v(xdut.sense_gate) at=200u
 meas tran gate_top max v(xdut.sense_gate) from=200u to=300u
 let kick = gate_top - gate_before
@@ -401,10 +420,12 @@ def fit(corner_temp):
     g_light = gate_for(LIGHT, pass_fit, thermal)
     g_heavy = gate_for(STEP, pass_fit, thermal)
 
-    say("measuring the error amplifier")
-    amp = run_amplifier()
+    say("measuring the error amplifier at light load")
+    amp = run_amplifier("error_amp_light", 0.0)
     say("measuring the buffer")
     buffer = run_buffer(g_light, g_heavy, amp["amp_floor"], amp["amp_top"])
+    say(f"measuring the error amplifier with the boost of {STEP * 1e3:g} mA")
+    heavy = run_amplifier("error_amp_heavy", buffer["boost_heavy"])
     say("measuring the overshoot network")
     overshoot = run_overshoot()
     say("measuring the window comparator and the test load")
@@ -428,12 +449,17 @@ def fit(corner_temp):
         "divider_ratio": divider_ratio,
         "divider_resistance": divider_resistance,
         "amp_gain": amp["sense_gain"] / divider_ratio,
+        "amp_gain_heavy": heavy["sense_gain"] / divider_ratio,
         "amp_pole1": amp["amp_pole1"],
+        "amp_pole1_heavy": heavy["amp_pole1"],
         "amp_pole2": amp["amp_pole2"],
         "amp_coupling": amp["amp_coupling"],
         "amp_coupling_pole": amp["amp_coupling_pole"],
+        "amp_coupling_pole_heavy": heavy["amp_coupling_pole"],
         "amp_offset": amp["amp_offset"],
+        "amp_offset_heavy": heavy["amp_offset"],
         "amp_rest": amp["amp_rest"],
+        "amp_rest_heavy": heavy["amp_rest"],
         "amp_floor": amp["amp_floor"],
         "amp_headroom": VDD - amp["amp_top"],
         "buffer_input": buffer["e_light"],
@@ -445,6 +471,7 @@ def fit(corner_temp):
         "buffer_sink": sink,
         "buffer_sink_slope": sink_slope,
         "buffer_linear": linear,
+        "buffer_pole": buffer["buffer_pole"],
         "gate_capacitance": (buffer["capacitance_light"] + buffer["capacitance_heavy"]) / 2,
         "pass_specific": specific,
         "pass_threshold": threshold,

@@ -6,20 +6,26 @@
 module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     inout VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK;
     electrical VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK;
-    electrical fb, coupled, e, g, kick, hold;
+    electrical fb, coupled, e, drive, g, kick, hold;
 
     // Divider
     parameter real divider_ratio = 0.5 from (0:1);
     parameter real divider_resistance = 90e6 from (0:inf);
 
-    // Error amplifier, FB to E
+    // Error amplifier, FB to E, at no load and with the boost of the reference load
+    parameter real load_reference = 20e-3 from (0:inf);
     parameter real amp_gain = 60 from (0:inf);
-    parameter real amp_pole1 = 5e3 from (0:inf);
-    parameter real amp_pole2 = 300e3 from (0:inf);
+    parameter real amp_gain_heavy = 60 from (0:inf);
+    parameter real amp_pole1 = 2e3 from (0:inf);
+    parameter real amp_pole1_heavy = 2e3 from (0:inf);
+    parameter real amp_pole2 = 500e3 from (0:inf);
     parameter real amp_coupling = 20 from [0:inf);
     parameter real amp_coupling_pole = 40e3 from (0:inf);
+    parameter real amp_coupling_pole_heavy = 40e3 from (0:inf);
     parameter real amp_offset = 0;
+    parameter real amp_offset_heavy = 0;
     parameter real amp_rest = 0.8;
+    parameter real amp_rest_heavy = 0.8;
     parameter real amp_floor = 0.1;
     parameter real amp_headroom = 0.3;
 
@@ -33,6 +39,7 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     parameter real buffer_sink = 1e-6 from (0:inf);
     parameter real buffer_sink_slope = 0.1 from [0:inf);
     parameter real buffer_linear = 0.07 from (0:inf);
+    parameter real buffer_pole = 1e6 from (0:inf);
     parameter real gate_capacitance = 10e-12 from (0:inf);
 
     // Pass device, EKV-like PMOS with its width in the specific current
@@ -63,9 +70,9 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     parameter real ground_current = 1e-6 from [0:inf);
 
     real vin, vout, thermal, target, ceiling, e_out, g_target, g_top;
-    real x, pull_down, pass_current, source_current, sink_current, buffer_current;
+    real x, pull_static, pull_down, pass_current, source_current, sink_current, buffer_current;
     real pinch, forward, reverse, m17_current, test_on, load_on, held, inside;
-    real alive;
+    real alive, share, gain, pole1, coupling_pole, offset, rest;
 
     // Smooth maximum and minimum
     analog function real smooth_max;
@@ -104,27 +111,38 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
         I(fb, GND) <+ V(fb, GND) - divider_ratio * V(SENSE, GND)
             + ddt(V(fb, GND)) / (`M_TWO_PI * amp_pole2);
 
-        // Amplifier target within its output range
-        ceiling = smooth_max(vin - amp_headroom, amp_floor + 0.1, 0.02);
-        target = amp_rest + amp_gain * (V(fb, GND) - V(VREF, GND) - amp_offset);
-        target = smooth_min(smooth_max(target, amp_floor, 0.02), ceiling, 0.02);
-        e_out = smooth_min(smooth_max(V(e, GND), amp_floor, 0.02), ceiling, 0.02);
-
-        // Couple VOUT into E through Cc, whose current M5 passes only up to its own corner
-        I(coupled, GND) <+ V(coupled, GND) + ddt(V(coupled, GND)) / (`M_TWO_PI * amp_coupling_pole)
-            - amp_coupling * ddt(vout) / (`M_TWO_PI * amp_pole1);
-
-        // Settle E through the first pole.
-        // The second term pulls E back quickly once Cc drives it past its range.
-        I(e, GND) <+ V(e, GND) - target + 100.0 * (V(e, GND) - e_out)
-            + ddt(V(e, GND)) / (`M_TWO_PI * amp_pole1) - V(coupled, GND);
-
         // Pass device
         pinch = (V(VIN, g) - pass_threshold) / pass_slope;
         forward = ekv(pinch / (2.0 * thermal));
         reverse = ekv((pinch - V(VIN, VOUT)) / (2.0 * thermal));
         pass_current = pass_specific * (forward - reverse);
         I(VIN, VOUT) <+ pass_current;
+
+        // Amplifier figures between no load and the reference load.
+        // The boost raises M5's current in step with the load, so poles move linearly and the gain inversely.
+        share = smooth_min(smooth_max(pass_current, 0.0, 1e-9) / load_reference, 1.25, 0.05);
+        gain = 1.0 / (1.0 / amp_gain + share * (1.0 / amp_gain_heavy - 1.0 / amp_gain));
+        pole1 = amp_pole1 + share * (amp_pole1_heavy - amp_pole1);
+        coupling_pole = amp_coupling_pole + share * (amp_coupling_pole_heavy - amp_coupling_pole);
+        offset = amp_offset + share * (amp_offset_heavy - amp_offset);
+        rest = amp_rest + share * (amp_rest_heavy - amp_rest);
+
+        // Amplifier target within its output range
+        ceiling = smooth_max(vin - amp_headroom, amp_floor + 0.1, 0.02);
+        target = rest + gain * (V(fb, GND) - V(VREF, GND) - offset);
+        target = smooth_min(smooth_max(target, amp_floor, 0.02), ceiling, 0.02);
+        e_out = smooth_min(smooth_max(V(e, GND), amp_floor, 0.02), ceiling, 0.02);
+
+        // Couple VOUT into E through Cc, whose current M5 passes only up to its own corner.
+        // Keep every ddt() with a constant factor, since OpenVAF's implicit equations for a varying one stall the transient.
+        I(coupled, GND) <+ ddt(V(coupled, GND)) / (`M_TWO_PI * amp_coupling_pole)
+            + (V(coupled, GND) - vout) * coupling_pole / amp_coupling_pole;
+
+        // Settle E through the first pole.
+        // The second term pulls E back quickly once Cc drives it past its range.
+        I(e, GND) <+ ddt(V(e, GND)) / (`M_TWO_PI * amp_pole1)
+            + (V(e, GND) - target + 100.0 * (V(e, GND) - e_out)) * pole1 / amp_pole1
+            - amp_coupling * (vout - V(coupled, GND)) * coupling_pole / amp_pole1;
 
         // Buffer slew against the gate capacitance, limits following the load
         g_top = vin;
@@ -136,10 +154,15 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
 
         // Pull G up with the fixed source, down through M14 growing exponentially to its limit
         x = (g_target - V(g, GND)) / buffer_linear;
-        pull_down = sink_current * source_current * limexp(-x)
+        pull_static = sink_current * source_current * limexp(-x)
             / (sink_current - source_current + source_current * limexp(-x));
+
+        // Let the pull-down follow in the log domain, since its inner nodes charge with its own current
+        pull_down = buffer_source * limexp(V(drive, GND));
+        I(drive, GND) <+ ddt(V(drive, GND)) / (`M_TWO_PI * buffer_pole) - (pull_static - pull_down) / buffer_source;
         buffer_current = source_current - pull_down;
         I(g, GND) <+ ddt(gate_capacitance * V(g, GND)) - buffer_current;
+        I(VIN, g) <+ 1e-12 * V(VIN, g);
 
         // M17 kicked through Cb and recovering through Rb
         I(kick, GND) <+ V(kick, GND) + m17_recovery * ddt(V(kick, GND) - m17_coupling * V(g, GND));
