@@ -8,68 +8,70 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     electrical VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK;
     electrical fb, coupled, e, drive, g, kick, hold;
 
+    // The defaults are the fit at tt (3.3 V, 27 C). The model bench writes its own card at each corner.
+
     // Divider
     parameter real divider_ratio = 0.5 from (0:1);
-    parameter real divider_resistance = 90e6 from (0:inf);
+    parameter real divider_resistance = 6.847e+08 from (0:inf);
 
     // Error amplifier, FB to E, at no load and with the boost of the reference load
     parameter real load_reference = 20e-3 from (0:inf);
-    parameter real amp_gain = 60 from (0:inf);
-    parameter real amp_gain_heavy = 60 from (0:inf);
-    parameter real amp_pole1 = 2e3 from (0:inf);
-    parameter real amp_pole1_heavy = 2e3 from (0:inf);
-    parameter real amp_pole2 = 500e3 from (0:inf);
-    parameter real amp_coupling = 20 from [0:inf);
-    parameter real amp_coupling_pole = 40e3 from (0:inf);
-    parameter real amp_coupling_pole_heavy = 40e3 from (0:inf);
-    parameter real amp_offset = 0;
-    parameter real amp_offset_heavy = 0;
-    parameter real amp_rest = 0.8;
-    parameter real amp_rest_heavy = 0.8;
-    parameter real amp_floor = 0.1;
-    parameter real amp_headroom = 0.3;
+    parameter real amp_gain = 60.35 from (0:inf);
+    parameter real amp_gain_heavy = 214 from (0:inf);
+    parameter real amp_pole1 = 1941 from (0:inf);
+    parameter real amp_pole1_heavy = 1.856e+04 from (0:inf);
+    parameter real amp_pole2 = 5.602e+05 from (0:inf);
+    parameter real amp_coupling = 19.28 from [0:inf);
+    parameter real amp_coupling_pole = 4.467e+04 from (0:inf);
+    parameter real amp_coupling_pole_heavy = 4.217e+05 from (0:inf);
+    parameter real amp_offset = -0.01615;
+    parameter real amp_offset_heavy = -0.00228;
+    parameter real amp_rest = 1.295;
+    parameter real amp_rest_heavy = 1.543;
+    parameter real amp_floor = 0.09418;
+    parameter real amp_headroom = 0.8047;
 
     // Buffer, E to G
-    parameter real buffer_input = 0.8;
-    parameter real buffer_rest = 1.4;
-    parameter real buffer_gain = 1.0 from (0:inf);
-    parameter real buffer_floor = 0.05;
-    parameter real buffer_source = 100e-9 from (0:inf);
-    parameter real buffer_source_slope = 1e-3 from [0:inf);
-    parameter real buffer_sink = 1e-6 from (0:inf);
-    parameter real buffer_sink_slope = 0.1 from [0:inf);
-    parameter real buffer_linear = 0.07 from (0:inf);
-    parameter real buffer_pole = 1e6 from (0:inf);
-    parameter real gate_capacitance = 10e-12 from (0:inf);
+    parameter real buffer_input = 2.008;
+    parameter real buffer_rest = 2.77;
+    parameter real buffer_gain = 0.6974 from (0:inf);
+    parameter real buffer_floor = 0.555;
+    parameter real buffer_source = 5.228e-08 from (0:inf);
+    parameter real buffer_source_slope = 0.00112 from [0:inf);
+    parameter real buffer_sink = 0.001382 from (0:inf);
+    parameter real buffer_sink_slope = 0 from [0:inf);
+    parameter real buffer_linear = 0.0329 from (0:inf);
+    parameter real buffer_pole = 2.239e+05 from (0:inf);
+    parameter real gate_capacitance = 2.918e-12 from (0:inf);
 
     // Pass device, EKV-like PMOS with its width in the specific current
-    parameter real pass_specific = 5e-3 from (0:inf);
-    parameter real pass_threshold = 0.9;
-    parameter real pass_slope = 1.3 from (0:inf);
+    parameter real pass_specific = 0.001556 from (0:inf);
+    parameter real pass_threshold = 0.944;
+    parameter real pass_slope = 1.788 from (0:inf);
 
     // Overshoot discharge through M17
-    parameter real m17_standing = 150e-9 from (0:inf);
-    parameter real m17_swing = 0.05 from (0:inf);
-    parameter real m17_coupling = 0.5 from [0:1];
-    parameter real m17_recovery = 4e-6 from (0:inf);
+    parameter real m17_standing = 1.969e-07 from (0:inf);
+    parameter real m17_swing = 0.09675 from (0:inf);
+    parameter real m17_coupling = 0.923 from [0:1];
+    parameter real m17_recovery = 8.009e-06 from (0:inf);
 
     // Window comparator and test load
     parameter real window_tap = 0.5 from (0:1);
-    parameter real window_low = 0.9722 from (0:1);
-    parameter real window_high = 1.0285 from (1:inf);
+    parameter real window_low = 0.9717 from (0:1);
+    parameter real window_high = 1.028 from (1:inf);
     parameter real window_sharpness = 1e-3 from (0:inf);
     parameter real window_track = 1e-6 from (0:inf);
     parameter real window_droop = 1.0 from (0:inf);
     parameter real window_output_resistance = 1e3 from (0:inf);
-    parameter real test_bleed = 1e-3 from [0:inf);
-    parameter real test_load = 10e-3 from [0:inf);
+    parameter real test_bleed = 0.001003 from [0:inf);
+    parameter real test_load = 0.009903 from [0:inf);
     parameter real logic_threshold = 0.9;
     parameter real logic_width = 0.05 from (0:inf);
 
     // Supply
     parameter real ground_current = 1e-6 from [0:inf);
 
-    real vin, vout, thermal, target, ceiling, e_out, g_target, g_top;
+    real vin, vout, thermal, target, ceiling, e_clamped, g_target;
     real x, pull_static, pull_down, pass_current, source_current, sink_current, buffer_current;
     real pinch, forward, reverse, m17_current, test_on, load_on, held, inside;
     real alive, share, gain, pole1, coupling_pole, offset, rest;
@@ -131,7 +133,7 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
         ceiling = smooth_max(vin - amp_headroom, amp_floor + 0.1, 0.02);
         target = rest + gain * (V(fb, GND) - V(VREF, GND) - offset);
         target = smooth_min(smooth_max(target, amp_floor, 0.02), ceiling, 0.02);
-        e_out = smooth_min(smooth_max(V(e, GND), amp_floor, 0.02), ceiling, 0.02);
+        e_clamped = smooth_min(smooth_max(V(e, GND), amp_floor, 0.02), ceiling, 0.02);
 
         // Couple VOUT into E through Cc, whose current M5 passes only up to its own corner.
         // Keep every ddt() with a constant factor, since OpenVAF's implicit equations for a varying one stall the transient.
@@ -141,13 +143,12 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
         // Settle E through the first pole.
         // The second term pulls E back quickly once Cc drives it past its range.
         I(e, GND) <+ ddt(V(e, GND)) / (`M_TWO_PI * amp_pole1)
-            + (V(e, GND) - target + 100.0 * (V(e, GND) - e_out)) * pole1 / amp_pole1
+            + (V(e, GND) - target + 100.0 * (V(e, GND) - e_clamped)) * pole1 / amp_pole1
             - amp_coupling * (vout - V(coupled, GND)) * coupling_pole / amp_pole1;
 
-        // Buffer slew against the gate capacitance, limits following the load
-        g_top = vin;
-        g_target = buffer_rest + buffer_gain * (e_out - buffer_input);
-        g_target = smooth_min(smooth_max(g_target, buffer_floor, 0.02), g_top, 0.02);
+        // Buffer's static map from E to G, and its source and sink limits, which follow the load
+        g_target = buffer_rest + buffer_gain * (e_clamped - buffer_input);
+        g_target = smooth_min(smooth_max(g_target, buffer_floor, 0.02), vin, 0.02);
         source_current = buffer_source + buffer_source_slope * smooth_max(pass_current, 0.0, 1e-9);
         sink_current = buffer_sink + buffer_sink_slope * smooth_max(pass_current, 0.0, 1e-9);
         sink_current = smooth_max(sink_current, 2.0 * source_current, 1e-9);
