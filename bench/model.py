@@ -120,8 +120,10 @@ def fit_pass(points, thermal):
             offset = sum(math.log(current) - shape for (_, current), shape in zip(points, shapes)) / len(points)
             error = sum((math.log(current) - shape - offset) ** 2 for (_, current), shape in zip(points, shapes))
             if best is None or error < best[0]:
-                best = (error, math.exp(offset), threshold, slope)
-    return best[1:]
+                best = (error, math.exp(offset), threshold, slope, i in (0, 200) or j in (0, 80))
+    if best[4]:
+        raise RuntimeError(f"the pass device fit ends on the edge of its grid at {CORNER}")
+    return best[1:4]
 
 
 def gate_for(current, fit, thermal):

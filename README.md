@@ -283,7 +283,7 @@ fails as installed, so the script does not run it. The figures come from
 
 ## Building and testing
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout,
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, OpenVAF, xschem, Magic, KLayout,
 Icarus Verilog, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with its
 Yosys and OpenROAD, Python 3 with numpy, matplotlib and pytest, and the
 sign-off command `signoff`. The project does not contain or change `signoff`.
@@ -291,7 +291,8 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells, builds the sequencer for d_cosim, draws the layouts and runs the whole-circuit function bench at tt |
+| `make` | Netlists the leaf cells, builds the sequencer for d_cosim, compiles the model, draws the layouts and runs the whole-circuit function bench at tt |
+| `make model` | Compiles `model/invarail.va` with OpenVAF into `build/model/invarail.osdi`, which every ngspice run of the sign-off loads |
 | `make layout` | Runs each script in `layout/` in Magic and writes its GDS to `build/layout/` |
 | `make layout-images` | Draws the layouts and renders each GDS with KLayout into `doc/` |
 | `make test` | Runs the tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |

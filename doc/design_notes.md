@@ -512,3 +512,200 @@ signoff reads every `name = N` that a command prints, so under the planted
 logic fault it judged two values of `failures`, 84 from the reset test alone
 and 88 for the sum. The echo now writes `is` in place of the equals sign, and
 only the bench's own sums carry the names of the rows.
+
+## Behavioural model
+
+`model/invarail.va` models the whole regulator with the ports of the top
+cell, in smooth functions only. `make model` compiles it with OpenVAF into
+`build/model/invarail.osdi`, which the `[spice] osdi` key of
+`signoff/invarail.toml` loads into every ngspice run. The output capacitor
+and its ESR stay outside the model, in the bench. The model bench
+(`bench/model.py`, bench `model`) simulates the blocks at the corner it runs
+at, fits the parameters, runs the 0 to 20 mA step with 1 us edges on the
+model and on the whole circuit, and prints every parameter and the
+undershoot error. It takes about 16 s a corner.
+
+### Equations
+
+FB follows `divider_ratio * V(SENSE)` through a pole at `amp_pole2`, and
+SENSE draws `V(SENSE) / divider_resistance`.
+
+The pass device is an EKV-like PMOS. With `p = (Vsg - pass_threshold) /
+pass_slope` and `F(u) = ln(1 + exp(u))^2`, it carries
+`pass_specific * (F(p / 2Ut) - F((p - Vsd) / 2Ut))`. Its width is in
+`pass_specific`.
+
+The amplifier's target is `E* = rest + gain * (V(FB) - V(VREF) - offset)`,
+clipped smoothly between `amp_floor` and `VIN - amp_headroom`. E settles on
+it through the first pole, and Cc adds the slope of VOUT:
+
+```
+dE/dt = 2 pi pole1 (E* - E) + amp_coupling * 2 pi coupling_pole * (V(VOUT) - W)
+dW/dt = 2 pi coupling_pole * (V(VOUT) - W)
+```
+
+Between the first pole and `coupling_pole`, E moves `amp_coupling` (Cc over
+the capacitance on E) times as far as VOUT. Above `coupling_pole` the path is
+limited by the transconductance of the output cascode M5. The boost raises
+M5's current with the load, so `pole1`, `coupling_pole`, `offset`, `rest`
+and the inverse of `gain` move linearly from their no-load values to the
+`_heavy` values at 20 mA, with the pass current as the measure of the load.
+
+The buffer's static map is `G* = buffer_rest + buffer_gain * (E -
+buffer_input)`, clipped between `buffer_floor` and VIN. G is pulled up by
+`I_up = buffer_source + buffer_source_slope * I_pass` and down by `I_down`,
+against `gate_capacitance`. The static pull-down, with `x = (G* - G) /
+buffer_linear` and the sink limit `I_sink = buffer_sink +
+buffer_sink_slope * I_pass`, is
+
+```
+I_static = I_sink * I_up * exp(-x) / (I_sink - I_up + I_up * exp(-x))
+```
+
+It equals `I_up` at `G = G*`, tends to `I_sink` when G is far above its
+target and to zero when it is far below. `I_down` follows `I_static` in the
+log domain, `(buffer_source / 2 pi buffer_pole) * d ln(I_down)/dt = I_static
+- I_down`, because the inner nodes of the pull-down charge with its own
+current. A small pull-down therefore lags by microseconds and a large one by
+nanoseconds.
+
+M17's gate carries the rise of G through Cb and recovers through Rb, so its
+kick k obeys `k + m17_recovery * dk/dt = m17_recovery * m17_coupling *
+dG/dt`. M17 draws `m17_standing * exp(k / m17_swing)` from VOUT.
+
+TEST_EN and LOAD_EN switch at 0.9 V through tanh steps. The test load draws
+`test_bleed` under TEST_EN and `test_load` more when LOAD_EN is also high.
+The held tap tracks `0.5 * V(VOUT)` within 1 us while LOAD_EN is low and
+holds it when LOAD_EN rises. WIN_OK drives VOUT through 1 kOhm while TEST_EN
+is high and VOUT lies between `window_low` and `window_high` times the held
+value, and drives 0 V otherwise. VIN draws a fixed `ground_current` of 1 uA
+besides the pass current. It is not fitted, because the quiescent bench
+judges the ground current on transistors.
+
+### Where the parameters come from
+
+Every deck feeds PB and NB from unit diodes at 50 nA, as the block benches
+do, and holds VOUT at 1.8 V where the block sees it.
+
+| Parameters | Block run | Reading |
+|---|---|---|
+| `pass_specific`, `pass_threshold`, `pass_slope` | pass_device, DC sweep of Vsg at Vsd = VIN - 1.8 V | least-squares fit of log current between 10 nA and 40 mA |
+| `divider_ratio`, `divider_resistance` | divider with SENSE at 1.8 V | FB over SENSE, SENSE over its current |
+| `amp_floor`, `amp_headroom`, `amp_offset`, `amp_rest` | error_amp driven from SENSE through the divider, DC sweep | the ends of E, then FB and E where E is midway |
+| `amp_gain`, `amp_pole1`, `amp_pole2` | the same, AC from SENSE | low-frequency gain over the divider ratio, the -3 dB point, the -135 degree point |
+| `amp_coupling`, `amp_coupling_pole` | the same, AC from VOUT | the plateau of E over VOUT and the -3 dB point above it |
+| The `_heavy` values | the same with the buffer's boost current at 20 mA fed into BOOST | as above |
+| `buffer_input`, `buffer_rest`, `buffer_gain`, `buffer_floor` | buffer loaded by the pass device, DC sweep of E | E where G gives 0.2 uA and 20 mA in the pass fit, G at E = 0 |
+| `buffer_source`, `buffer_source_slope` | buffer with G held at the 0.2 uA and 20 mA gates, E at its top | current into G, a straight line in the pass current |
+| `buffer_sink`, `buffer_sink_slope` | the same, E at its floor | current out of G, a straight line in the pass current, never falling |
+| `buffer_linear`, `buffer_pole` | the same at the no-load point, E moved by 10 mV and then AC on E | transconductance, and the -3 dB point of the AC transconductance |
+| `gate_capacitance` | the same, AC on G at 3 MHz | mean of the no-load and 20 mA points |
+| `m17_standing`, `m17_swing`, `m17_coupling`, `m17_recovery` | overshoot with G rising 0.3 V in 1 us | VOUT current before the edge and its peak, the kick on M17's gate and its decay to 1/e, with the decay within the edge undone |
+| `window_low`, `window_high`, `test_bleed`, `test_load` | window_comparator and test_load, hold at 200 us, VOUT ramped 100 mV down and up in 2 ms | VOUT over the held value where WIN_OK falls, and the rail current with the bleed and the load |
+
+The main figures of the fit follow. The error amplifier, the buffer and the
+overshoot network are extracted, every other block is its schematic.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `amp_gain`, no load / 20 mA | 60.3 / 214 | 43.9 / 111 | 88.1 / 322 |
+| `amp_pole1`, no load / 20 mA | 1.94 / 18.6 kHz | 2.07 / 24.3 kHz | 1.65 / 16.6 kHz |
+| `amp_pole2` | 560 kHz | 694 kHz | 424 kHz |
+| `amp_coupling` | 19.3 | 18.3 | 19.4 |
+| `amp_coupling_pole`, no load / 20 mA | 44.7 / 422 kHz | 59.6 / 447 kHz | 37.6 / 398 kHz |
+| `buffer_gain` | 0.70 | 1.49 | 0.69 |
+| `buffer_source`, `buffer_source_slope` | 52 nA, 1.12e-3 | 50 nA, 1.62e-3 | 55 nA, 0.90e-3 |
+| `buffer_sink` | 1.38 mA | 0.27 mA | 3.38 mA |
+| `buffer_pole` | 224 kHz | 14.1 kHz | 178 kHz |
+| `gate_capacitance` | 2.92 pF | 4.17 pF | 2.96 pF |
+| `pass_specific`, `pass_threshold`, `pass_slope` | 1.56 mA, 0.944 V, 1.79 | 0.72 mA, 1.034 V, 1.74 | 2.18 mA, 0.794 V, 1.76 |
+| `m17_standing`, `m17_swing` | 197 nA, 97 mV | 245 nA, 97 mV | 166 nA, 101 mV |
+| `m17_coupling`, `m17_recovery` | 0.92, 8.0 us | 0.93, 9.1 us | 0.91, 7.2 us |
+| `window_low`, `window_high` | 0.9717, 1.0281 | 0.9717, 1.0280 | 0.9711, 1.0286 |
+
+`m17_standing` is the whole current that the overshoot network draws from
+VOUT, so it includes the 50 nA of its mirror.
+
+### Agreement
+
+The figures come from `signoff sim signoff/invarail.toml model --corner
+CORNER --out build/m_CORNER`, one corner at a time, and you can rerun a
+corner the same way. Each run leaves its decks, logs and fitted card in
+`build/m_CORNER/spec/model/CORNER/`. The undershoot is the
+lowest VOUT after the step against VOUT just before it, as the load step
+bench reads its first step.
+
+| Corner | Transistors | Model | Error | Limit |
+|---|---|---|---|---|
+| tt | 91.18 mV | 84.80 mV | 7.0 % | at most 15 % |
+| ss_cold | 67.88 mV | 62.06 mV | 8.6 % | at most 15 % |
+| ff_hot | 94.82 mV | 93.79 mV | 1.1 % | at most 15 % |
+
+The model settles 5 to 10 mV off the transistors' loaded VOUT over the
+following 100 us, because the boost's shift of E is fitted only at its two
+ends. The agreement row does not look at that part.
+
+### Planted fault in the pass device
+
+`tests/faults/pass_device_width.patch` gives the pass device 10 parallel
+devices instead of 30. The dropout row catches it, with 327.7 mV at tt
+against 164.9 mV. The model bench at tt shows it in the pass device's fit.
+
+| Figure at tt | Clean | Fault |
+|---|---|---|
+| `pass_specific` | 1.556 mA | 0.373 mA |
+| `gate_capacitance` | 2.92 pF | 0.95 pF |
+| `buffer_source_slope` | 1.12e-3 | 3.08e-3 |
+| Undershoot on transistors | 91.18 mV | 104.7 mV |
+| Undershoot on the model | 84.80 mV | 87.59 mV |
+
+The model follows the fault's undershoot only to 16.3 %, so the agreement row
+is not the one that this fault names.
+
+## OpenVAF stalled on a varying factor before ddt()
+
+With the coupling pole following the load as a factor on `ddt()`, the
+transient stopped at 1 ns with "Timestep too small" on the model's inner
+nodes, although the operating point converged. OpenVAF turns such a product
+into an implicit equation. Every `ddt()` in the model now has a constant
+factor, and the varying pole multiplies the static terms instead.
+
+## Cc's path without the cascode's corner
+
+The first model let Cc move E by `amp_coupling` times VOUT at every
+frequency above the first pole. E then fell 200 mV within the 1 us edge
+where the transistors' E fell 17 mV, and the model's undershoot was 56.7 mV
+against 91.2 mV at tt. Cc's current reaches E through M5, whose
+transconductance over Cc sets a corner near 45 kHz at no load. The bench now
+reads that corner from the AC run from VOUT, and the model filters the path
+there.
+
+## Buffer transconductance against the sink limit
+
+A tanh between the source and sink limits gave a `buffer_linear` of 433 V at
+tt, because the sink limit (1.4 mA) is 26000 times the source (52 nA), and
+the measured transconductance at no load is that of a 52 nA follower. The
+pull-down now grows exponentially from the source current towards the sink
+limit, so its slope at no load is set by the source current alone.
+
+## Gate capacitance read inside the buffer's loop
+
+Read at 100 kHz, the imaginary part of G's admittance included the phase lag
+of the buffer's own loop. It gave 4.97 pF at ss_cold, and with the planted
+one-third pass device it rose instead of falling. At 3 MHz the loop has no
+gain left, and the figure falls from 2.92 to 0.95 pF with the fault at tt.
+
+## Pull-down too fast at ss_cold
+
+With a static pull-down the model's G fell 1.6 us ahead of the transistors
+at ss_cold, and the error was 15.5 %. At ss_cold the low-side path pulls G
+through LOW_GATE, which charges with the path's own nanoamperes, so the
+buffer's transconductance has a corner at 14 kHz at no load against 224 kHz
+at tt. The pull-down now follows its static value in the log domain with
+that corner, and the error at ss_cold is 8.6 %.
+
+## Inner nodes of the model
+
+ngspice names the model's inner nodes with a hash, `nmodel#g` and
+`nmodel#e` for an instance `Nmodel`, not with a dot. A `.save` of
+`v(nmodel.g)` saves nothing and gives no error.
