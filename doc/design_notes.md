@@ -648,8 +648,12 @@ ends. The agreement row does not look at that part.
 ### Planted fault in the pass device
 
 `tests/faults/pass_device_width.patch` gives the pass device 10 parallel
-devices instead of 30. The dropout row catches it, with 327.7 mV at tt
-against 164.9 mV. The model bench at tt shows it in the pass device's fit.
+devices instead of 30. The phase margin row catches it, with 34.8 degrees
+at tt in `signoff sim signoff/invarail.toml loop --corner tt` on a patched
+copy, because the smaller gate capacitance moves the pole at G. The dropout
+also rises to 327.7 mV at tt against 164.9 mV, but the dropout row misses at
+ss_cold without the fault, so it cannot name it. The model bench at tt shows
+the fault in the pass device's fit.
 
 | Figure at tt | Clean | Fault |
 |---|---|---|
