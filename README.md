@@ -68,14 +68,12 @@ still matches. The loop bench catches it, with the phase margin down to
 9.4 deg at ss_cold in the same run. The planted layout fault is described
 with the overshoot network below.
 
-The verdict of the whole run is SIGNOFF OPEN. Every row that is not met, and
-every part that is not built yet (the Verilog-A model and the planted model
-fault), is listed with its reason in
-`signoff/pending`, which CI prints at the end. The buffer's low-side path
-still holds G at ss_cold and light load, its gate only reaches 0.48 V there
-with E at the amplifier's floor, and the dropout is 263.6 mV at ss, 0 C and
-5 V, a crossing run outside CI. The design notes give the details and the
-table of crossings.
+The verdict of the whole run is SIGNOFF OPEN. Every row that is not met is
+listed with its reason in `signoff/pending`, which CI prints at the end. The
+dropout misses at ss_cold by a few millivolts, because the buffer's gate only
+reaches about 0.5 V there with E at the amplifier's floor. The buffer's
+low-side path still holds G at ss_cold and light load. The design notes give
+the details, the attempts and the table of crossings.
 
 ## Ports
 
