@@ -641,9 +641,14 @@ bench reads its first step.
 | ss_cold | 67.88 mV | 62.06 mV | 8.6 % | at most 15 % |
 | ff_hot | 94.82 mV | 93.79 mV | 1.1 % | at most 15 % |
 
-The model settles 5 to 10 mV off the transistors' loaded VOUT over the
-following 100 us, because the boost's shift of E is fitted only at its two
-ends. The agreement row does not look at that part.
+The first 10 us after the edge agree closely. After that the two part. The
+transistors sag a second time, by up to 60 mV between about 60 and 100 us,
+before they settle. The model recovers at once, rises up to 14 mV above its
+no-load value and still wanders by a few millivolts at 200 us, and its
+loaded VOUT lies 2 to 13 mV from the transistors'. The boost's shift of E is
+fitted only at no load and at 20 mA, and the boost's own settling through CB
+is not in the model. The agreement row judges the first undershoot only, so
+you should not read recovery or load regulation from the model yet.
 
 ### Planted fault in the pass device
 
