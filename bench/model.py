@@ -171,7 +171,7 @@ echo "divider_resistance = $&divider_resistance"
 
 # Error amplifier
 
-def run_amplifier(name, boost):
+def run_amplifier(name, boost, e_point):
     values = simulate(name, f"""
 Vsupply vin 0 {{vdd}}
 {BIAS}
@@ -198,11 +198,10 @@ Xdut vin 0 vref fb e vout pb nb boost error_amp
 dc Vsense {2 * VREF - 0.2:.4f} {2 * VREF + 0.2:.4f} 400u
 let e_low = v(e)[0]
 let e_high = v(e)[length(v(e)) - 1]
-let e_mid = (e_low + e_high) / 2
 echo "amp_floor = $&e_low"
 echo "amp_top = $&e_high"
-meas dc sense_mid when v(e)=$&e_mid
-alter vsense dc = $&sense_mid
+meas dc sense_at when v(e)={e_point:.4f}
+alter vsense dc = $&sense_at
 op
 let amp_offset = v(fb) - {VREF}
 let amp_rest = v(e)
@@ -242,7 +241,7 @@ wrdata {FOLDER}/{name}_coupling.txt coupling
 
 # Buffer
 
-def run_buffer(g_light, g_heavy, e_low, e_high):
+def run_buffer_map(g_light, g_heavy):
     static = simulate("buffer_static", f"""
 Vsupply vin 0 {{vdd}}
 {BIAS}{BOOST}
@@ -259,7 +258,10 @@ let buffer_floor = v(g)[0]
 echo "buffer_floor = $&buffer_floor"
 .endc
 """)
-    e_light, e_heavy, floor = need(static, "e_light", "e_heavy", "buffer_floor")
+    return need(static, "e_light", "e_heavy", "buffer_floor")
+
+
+def run_buffer_drive(g_light, g_heavy, e_light, e_heavy, e_low, e_high):
     values = simulate("buffer_drive", f"""
 Vsupply vin 0 {{vdd}}
 {BIAS}{BOOST}
@@ -321,7 +323,7 @@ echo "capacitance_heavy = $&capacitance_heavy"
 """)
     names = ["source_light", "source_heavy", "sink_light", "sink_heavy", "current_low", "current_high", "capacitance_light",
              "capacitance_heavy", "boost_heavy"]
-    found = dict(zip(names, need(values, *names)), e_light=e_light, e_heavy=e_heavy, buffer_floor=floor)
+    found = dict(zip(names, need(values, *names)))
     found["transconductance"] = abs(found["current_high"] - found["current_low"]) / 0.01
 
     # Take the corner of the pull-down's transconductance, set by the buffer's inner nodes
@@ -422,12 +424,16 @@ def fit(corner_temp):
     g_light = gate_for(LIGHT, pass_fit, thermal)
     g_heavy = gate_for(STEP, pass_fit, thermal)
 
-    say("measuring the error amplifier at light load")
-    amp = run_amplifier("error_amp_light", 0.0)
-    say("measuring the buffer")
-    buffer = run_buffer(g_light, g_heavy, amp["amp_floor"], amp["amp_top"])
+    say("measuring the buffer's static map")
+    e_light, e_heavy, buffer_floor = run_buffer_map(g_light, g_heavy)
+
+    # Take the amplifier where the loop holds E, at no load and at 20 mA
+    say("measuring the error amplifier at no load")
+    amp = run_amplifier("error_amp_light", 0.0, e_light)
+    say("measuring the buffer's drive")
+    buffer = run_buffer_drive(g_light, g_heavy, e_light, e_heavy, amp["amp_floor"], amp["amp_top"])
     say(f"measuring the error amplifier with the boost of {STEP * 1e3:g} mA")
-    heavy = run_amplifier("error_amp_heavy", buffer["boost_heavy"])
+    heavy = run_amplifier("error_amp_heavy", buffer["boost_heavy"], e_heavy)
     say("measuring the overshoot network")
     overshoot = run_overshoot()
     say("measuring the window comparator and the test load")
@@ -438,7 +444,7 @@ def fit(corner_temp):
     sink_slope = max((buffer["sink_heavy"] - buffer["sink_light"]) / (STEP - LIGHT), 0.0)
     source = max(buffer["source_light"] - source_slope * LIGHT, 1e-12)
     sink = max(buffer["sink_light"] - sink_slope * LIGHT, 1e-12)
-    buffer_gain = (g_light - g_heavy) / (buffer["e_light"] - buffer["e_heavy"])
+    buffer_gain = (g_light - g_heavy) / (e_light - e_heavy)
     linear = buffer_gain * buffer["source_light"] * (1 - buffer["source_light"] / buffer["sink_light"]) / buffer["transconductance"]
 
     # M17's gate follows a first-order high pass, so undo its decay during the 1 us edge
@@ -464,10 +470,10 @@ def fit(corner_temp):
         "amp_rest_heavy": heavy["amp_rest"],
         "amp_floor": amp["amp_floor"],
         "amp_headroom": VDD - amp["amp_top"],
-        "buffer_input": buffer["e_light"],
+        "buffer_input": e_light,
         "buffer_rest": g_light,
         "buffer_gain": buffer_gain,
-        "buffer_floor": buffer["buffer_floor"],
+        "buffer_floor": buffer_floor,
         "buffer_source": source,
         "buffer_source_slope": source_slope,
         "buffer_sink": sink,

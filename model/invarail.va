@@ -16,18 +16,18 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
 
     // Error amplifier, FB to E, at no load and with the boost of the reference load
     parameter real load_reference = 20e-3 from (0:inf);
-    parameter real amp_gain = 60.35 from (0:inf);
-    parameter real amp_gain_heavy = 214 from (0:inf);
-    parameter real amp_pole1 = 1941 from (0:inf);
-    parameter real amp_pole1_heavy = 1.856e+04 from (0:inf);
-    parameter real amp_pole2 = 5.602e+05 from (0:inf);
-    parameter real amp_coupling = 19.28 from [0:inf);
+    parameter real amp_gain = 60.33 from (0:inf);
+    parameter real amp_gain_heavy = 171.8 from (0:inf);
+    parameter real amp_pole1 = 2029 from (0:inf);
+    parameter real amp_pole1_heavy = 2.218e+04 from (0:inf);
+    parameter real amp_pole2 = 5.257e+05 from (0:inf);
+    parameter real amp_coupling = 19.65 from [0:inf);
     parameter real amp_coupling_pole = 4.467e+04 from (0:inf);
-    parameter real amp_coupling_pole_heavy = 4.217e+05 from (0:inf);
-    parameter real amp_offset = -0.01615;
-    parameter real amp_offset_heavy = -0.00228;
-    parameter real amp_rest = 1.295;
-    parameter real amp_rest_heavy = 1.543;
+    parameter real amp_coupling_pole_heavy = 4.467e+05 from (0:inf);
+    parameter real amp_offset = -0.00441;
+    parameter real amp_offset_heavy = -0.00536;
+    parameter real amp_rest = 2.007;
+    parameter real amp_rest_heavy = 0.9427;
     parameter real amp_floor = 0.09418;
     parameter real amp_headroom = 0.8047;
 
@@ -120,7 +120,7 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
         pass_current = pass_specific * (forward - reverse);
         I(VIN, VOUT) <+ pass_current;
 
-        // Amplifier figures between no load and the reference load.
+        // Amplifier figures between no load and the reference load, each taken where the loop holds E.
         // The boost raises M5's current in step with the load, so poles move linearly and the gain inversely.
         share = smooth_min(smooth_max(pass_current, 0.0, 1e-9) / load_reference, 1.25, 0.05);
         gain = 1.0 / (1.0 / amp_gain + share * (1.0 / amp_gain_heavy - 1.0 / amp_gain));

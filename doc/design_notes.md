@@ -591,10 +591,10 @@ do, and holds VOUT at 1.8 V where the block sees it.
 |---|---|---|
 | `pass_specific`, `pass_threshold`, `pass_slope` | pass_device, DC sweep of Vsg at Vsd = VIN - 1.8 V | least-squares fit of log current between 10 nA and 40 mA |
 | `divider_ratio`, `divider_resistance` | divider with SENSE at 1.8 V | FB over SENSE, SENSE over its current |
-| `amp_floor`, `amp_headroom`, `amp_offset`, `amp_rest` | error_amp driven from SENSE through the divider, DC sweep | the ends of E, then FB and E where E is midway |
-| `amp_gain`, `amp_pole1`, `amp_pole2` | the same, AC from SENSE | low-frequency gain over the divider ratio, the -3 dB point, the -135 degree point |
+| `amp_floor`, `amp_headroom`, `amp_offset`, `amp_rest` | error_amp driven from SENSE through the divider, DC sweep | the ends of E, then FB and E where E stands at `buffer_input`, as in the loop at no load |
+| `amp_gain`, `amp_pole1`, `amp_pole2` | the same at that point, AC from SENSE | low-frequency gain over the divider ratio, the -3 dB point, the -135 degree point |
 | `amp_coupling`, `amp_coupling_pole` | the same, AC from VOUT | the plateau of E over VOUT and the -3 dB point above it |
-| The `_heavy` values | the same with the buffer's boost current at 20 mA fed into BOOST | as above |
+| The `_heavy` values | the same with the buffer's boost current at 20 mA fed into BOOST, at the E that gives 20 mA | as above |
 | `buffer_input`, `buffer_rest`, `buffer_gain`, `buffer_floor` | buffer loaded by the pass device, DC sweep of E | E where G gives 0.2 uA and 20 mA in the pass fit, G at E = 0 |
 | `buffer_source`, `buffer_source_slope` | buffer with G held at the 0.2 uA and 20 mA gates, E at its top | current into G, a straight line in the pass current |
 | `buffer_sink`, `buffer_sink_slope` | the same, E at its floor | current out of G, a straight line in the pass current, never falling |
@@ -608,11 +608,12 @@ overshoot network are extracted, every other block is its schematic.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `amp_gain`, no load / 20 mA | 60.3 / 214 | 43.9 / 111 | 88.1 / 322 |
-| `amp_pole1`, no load / 20 mA | 1.94 / 18.6 kHz | 2.07 / 24.3 kHz | 1.65 / 16.6 kHz |
-| `amp_pole2` | 560 kHz | 694 kHz | 424 kHz |
-| `amp_coupling` | 19.3 | 18.3 | 19.4 |
-| `amp_coupling_pole`, no load / 20 mA | 44.7 / 422 kHz | 59.6 / 447 kHz | 37.6 / 398 kHz |
+| `amp_gain`, no load / 20 mA | 60.3 / 172 | 43.7 / 22.4 | 26.0 / 317 |
+| `amp_pole1`, no load / 20 mA | 2.03 / 22.2 kHz | 2.14 / 83.1 kHz | 5.75 / 17.0 kHz |
+| `amp_pole2` | 526 kHz | 678 kHz | 400 kHz |
+| `amp_coupling` | 19.6 | 18.8 | 17.5 |
+| `amp_coupling_pole`, no load / 20 mA | 44.7 / 447 kHz | 56.2 / 750 kHz | 42.2 / 398 kHz |
+| `amp_rest`, no load / 20 mA | 2.007 / 0.943 V | 0.781 / 0.267 V | 4.103 / 2.959 V |
 | `buffer_gain` | 0.70 | 1.49 | 0.69 |
 | `buffer_source`, `buffer_source_slope` | 52 nA, 1.12e-3 | 50 nA, 1.62e-3 | 55 nA, 0.90e-3 |
 | `buffer_sink` | 1.38 mA | 0.27 mA | 3.38 mA |
@@ -637,18 +638,17 @@ bench reads its first step.
 
 | Corner | Transistors | Model | Error | Limit |
 |---|---|---|---|---|
-| tt | 91.18 mV | 84.80 mV | 7.0 % | at most 15 % |
-| ss_cold | 67.88 mV | 62.06 mV | 8.6 % | at most 15 % |
-| ff_hot | 94.82 mV | 93.79 mV | 1.1 % | at most 15 % |
+| tt | 91.18 mV | 83.45 mV | 8.5 % | at most 15 % |
+| ss_cold | 67.88 mV | 62.47 mV | 8.0 % | at most 15 % |
+| ff_hot | 94.82 mV | 99.15 mV | 4.6 % | at most 15 % |
 
-The first 10 us after the edge agree closely. After that the two part. The
-transistors sag a second time, by up to 60 mV between about 60 and 100 us,
-before they settle. The model recovers at once, rises up to 14 mV above its
-no-load value and still wanders by a few millivolts at 200 us, and its
-loaded VOUT lies 2 to 13 mV from the transistors'. The boost's shift of E is
-fitted only at no load and at 20 mA, and the boost's own settling through CB
-is not in the model. The agreement row judges the first undershoot only, so
-you should not read recovery or load regulation from the model yet.
+The first 10 us after the edge agree closely, and so does the loaded VOUT
+once both have settled (1.7888 against 1.7892 V at tt, 1.7780 against
+1.7805 V at ss_cold and 1.7930 against 1.7940 V at ff_hot). In between, the
+transistors sag a second time at tt, to 67 mV below their no-load VOUT
+between 60 and 100 us, and the model does not. The boost's own settling
+through CB is not in the model, so you should not read the recovery from
+it.
 
 ### Planted fault in the pass device
 
@@ -666,10 +666,10 @@ the fault in the pass device's fit.
 | `gate_capacitance` | 2.92 pF | 0.95 pF |
 | `buffer_source_slope` | 1.12e-3 | 3.08e-3 |
 | Undershoot on transistors | 91.18 mV | 104.7 mV |
-| Undershoot on the model | 84.80 mV | 87.59 mV |
+| Undershoot on the model | 83.45 mV | 84.51 mV |
 
-The model follows the fault's undershoot only to 16.3 %, so the agreement row
-is not the one that this fault names.
+The model follows the fault's undershoot only to 19.3 %, so the agreement row
+is not the one that this fault names. The cause is not known yet.
 
 ## OpenVAF stalled on a varying factor before ddt()
 
@@ -718,3 +718,12 @@ that corner, and the error at ss_cold is 8.6 %.
 ngspice names the model's inner nodes with a hash, `nmodel#g` and
 `nmodel#e` for an instance `Nmodel`, not with a dot. A `.save` of
 `v(nmodel.g)` saves nothing and gives no error.
+
+## Model oscillated at 20 mA
+
+With the amplifier fitted at the middle of E's swing, `amp_pole1` rose tenfold
+at 20 mA while the gain rose too, and the model's loop held a 13 mV
+oscillation at tt and 17 mV at ff_hot that had not died out after 2 ms. The
+middle of the swing is not where the loop holds E (2.0 V at no load and
+0.94 V at 20 mA at tt). The bench now takes both amplifier runs at those
+points of E, and the model settles within 20 us at every corner.
