@@ -726,4 +726,5 @@ at 20 mA while the gain rose too, and the model's loop held a 13 mV
 oscillation at tt and 17 mV at ff_hot that had not died out after 2 ms. The
 middle of the swing is not where the loop holds E (2.0 V at no load and
 0.94 V at 20 mA at tt). The bench now takes both amplifier runs at those
-points of E, and the model settles within 20 us at every corner.
+points of E, and the model settles within 2 mV of its loaded VOUT by 40 us
+after the edge at every corner.
