@@ -711,7 +711,7 @@ at ss_cold, and the error was 15.5 %. At ss_cold the low-side path pulls G
 through LOW_GATE, which charges with the path's own nanoamperes, so the
 buffer's transconductance has a corner at 14 kHz at no load against 224 kHz
 at tt. The pull-down now follows its static value in the log domain with
-that corner, and the error at ss_cold is 8.6 %.
+that corner, and the error at ss_cold fell to 8.6 %.
 
 ## Inner nodes of the model
 
