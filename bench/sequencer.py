@@ -23,9 +23,11 @@ DECIDE_EDGE = 18
 TOLERANCE = 0.25
 
 # Slow part
-# The buffer's pull-down on the pass gate is cut to 10 nA plus a thousandth of
-# the pass current, so VOUT is still outside the window 16 us after the step.
-SLOW_PART = "buffer_sink=10e-9 buffer_sink_slope=1e-3"
+# The pass gate carries 1 uF instead of about 3 pF, so the buffer slews it a
+# million times slower and VOUT is still outside the window 16 us after the
+# step. A cut sink current alone no longer slows the fitted model, whose
+# small-signal drive of G is a separate term.
+SLOW_PART = "gate_capacitance=1e-6"
 
 DECK = """\
 Sequencer around the regulator model, {name}

@@ -106,7 +106,7 @@ sessions below. It then runs the reset test in Icarus. Build both views with
 |---|---|---|---|---|
 | good_1mhz | 1 MHz | model defaults | one test | pass |
 | good_100khz | 100 kHz | model defaults | one test | pass |
-| slow_1mhz | 1 MHz | buffer pull-down cut to 10 nA plus 0.1 % of the pass current | one test | fail |
+| slow_1mhz | 1 MHz | 1 uF on the pass gate instead of about 3 pF | one test | fail |
 | drop_1mhz | 1 MHz | model defaults | dropped 8.5 cycles after LOAD_EN, then one full test | cleared, then pass |
 
 The tester drives the clock and TEST_EN with 20 ns edges through 1 kOhm. The

@@ -513,6 +513,16 @@ logic fault it judged two values of `failures`, 84 from the reset test alone
 and 88 for the sum. The echo now writes `is` in place of the equals sign, and
 only the bench's own sums carry the names of the rows.
 
+## Slow part of the sequencer bench passed
+
+The slow part of the sequencer bench cut the model's pull-down on the pass
+gate to 10 nA plus 0.1 % of the pass current. Once the model's buffer gained
+a small-signal drive of G of its own (`buffer_linear`), the cut left VOUT only
+20 mV low under the 10 mA step, the window read the part as good, and the
+bench counted two failures in the CI run. The slow part now puts 1 uF on the
+pass gate instead of about 3 pF, and VOUT falls 175 mV and is still outside
+the window at the read edge.
+
 ## Behavioural model
 
 `model/invarail.va` models the whole regulator with the ports of the top
