@@ -26,7 +26,7 @@ The datasheet, with the electrical characteristics and the main curves, is
 ## Results
 
 Every figure below comes from `signoff run signoff/invarail.toml` as `.ci/run`
-made it on a fresh clone of the commit that added this table. The error
+made it on a fresh clone of commit 67c9a75. The error
 amplifier, the buffer and the overshoot network are simulated from their
 extracted layouts, and every other block from its schematic netlist, so
 signoff words the rows as met on the schematic. The accuracy and window rows
@@ -39,7 +39,7 @@ low resistors and capacitors at 5.0 V and 70 C.
 |---|---|---|---|---|---|
 | Ground current at no load, 3.3 V | at most 2 uA | 0.905 uA | | | met |
 | Ground current, stretch | at most 1 uA | 0.905 uA | | | met |
-| Dropout at 20 mA | at most 250 mV | 164.9 mV | 244.7 mV | 113.3 mV | met |
+| Dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 164.9 mV | 253.4 mV | 110.6 mV | open |
 | Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 51.6 deg | 46.6 deg | 51.7 deg | met |
 | Buffer peaking, 0 to 20 mA | at most 3 dB | 0.04 dB | 0.08 dB | 0.04 dB | met |
 | Undershoot, 0 to 20 mA | at most 100 mV | 94.4 mV | 69.8 mV | 94.9 mV | met |
@@ -51,6 +51,14 @@ low resistors and capacitors at 5.0 V and 70 C.
 | Regulation, whole circuit | at most 4 % | 0.60 % | 1.14 % | 0.33 % | met |
 | Self-test on a good part | 1 | 1 | 1 | 1 | met |
 | Start-up settling | at most 1000 us | 561 us | 963 us | 353 us | met |
+| Model undershoot against the transistors | at most 15 % | 8.5 % | 8.0 % | 4.6 % | met, model |
+
+The sequencer's rows come from the same run. Its self-checking bench around
+the model counts 0 failures of 64 checks, the Icarus reset test 0 unknown
+outputs, and the OpenROAD flow gives 0 violations, 798.4 ns of setup slack at
+the slow corner and 0.206 ns of hold slack at the fast corner, each with a
+5 % derate. The model's undershoot is 83.5, 62.5 and 99.2 mV at tt, ss_cold
+and ff_hot against 91.2, 67.9 and 94.8 mV on the transistors.
 
 The project adds two rows of its own. The held middle tap of the window moves
 by at most 2 mV at the output across the LOAD_EN edge (0.18, 0.13 and 0.35 mV
@@ -62,11 +70,14 @@ output after a 20 mA release (54 ms at tt). `signoff/error_amp.toml` and
 `signoff/buffer.toml` ends SIGNOFF OPEN, with DRC and LVS clean and its own
 row on the lowest gate voltage listed.
 
-The planted circuit fault returns the bottom plates of Cc to E instead of
-FOLD_E, in the amplifier's schematic and its layout script alike, so LVS
-still matches. The loop bench catches it, with the phase margin down to
-9.4 deg at ss_cold in the same run. The planted layout fault is described
-with the overshoot network below.
+Four faults are planted, and the same run catches each of them.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Cc returned to E instead of FOLD_E, in the amplifier's schematic and layout alike, so LVS still matches | `tests/faults/error_amp_cc_to_e.patch` | phase margin row, 9.4 deg at ss_cold |
+| Pass device of 1 mm instead of 3 mm, which moves the model's fitted `pass_specific` from 1.56 to 0.37 mA at tt | `tests/faults/pass_device_width.patch` | phase margin row, 28.7 deg at ss_cold |
+| Sequencer reads WIN_OK one edge early | `tests/faults/sequencer_early_read.patch` | sequencer bench, 88 failures |
+| FILTER routed to the drain of MP18 in the overshoot network's layout | `tests/faults/overshoot_swapped_mirror_drain.patch` | LVS of `signoff/overshoot.toml` |
 
 The verdict of the whole run is SIGNOFF OPEN. Every row that is not met is
 listed with its reason in `signoff/pending`, which CI prints at the end. The

@@ -53,7 +53,7 @@ whether the loop recovers from a load step. The result is one pass bit.
 
 ## Electrical characteristics
 
-The figures come from the CI run of commit 7054cfe, `signoff run
+The figures come from the CI run of commit 67c9a75, `signoff run
 signoff/invarail.toml` on a fresh clone, unless the source column names the
 datasheet sweeps. The error amplifier, the buffer and the overshoot network
 are simulated from their extracted layouts, and the other blocks from their
@@ -67,7 +67,7 @@ mismatch.
 |---|---|---|---|---|---|---|
 | Ground current | no load, 3.3 V, test circuits off | | 0.905 | 2 (limit) | uA | CI run, tt only |
 | Output voltage | 0 to 20 mA, 2.1 to 5.0 V, mismatch | 1.742 | 1.794 | 1.846 | V | CI run, accuracy and quiescent benches |
-| Dropout | 20 mA, output 1 % low | 113.3 | 164.9 | 244.7 | mV | CI run |
+| Dropout | 20 mA, output 1 % below its value at 3.3 V | 110.6 | 164.9 | 253.4 | mV | CI run |
 | Phase margin | 0 to 20 mA, both breaks | 46.6 | 51.6 | | deg | CI run |
 | Buffer peaking | 0 to 20 mA | | 0.04 | 0.08 | dB | CI run |
 | Undershoot | 0 to 20 mA, 1 us edge | | 94.4 | 94.9 | mV | CI run |
@@ -79,9 +79,12 @@ mismatch.
 | Held tap shift at LOAD_EN | referred to the output | | 0.18 | 0.35 | mV | CI run |
 | M17 peak current | 20 mA release | | 2.7 | | uA | CI run, load step bench |
 | Recovery to 10 mV | after a 20 mA release | | 54 | | ms | CI run, load step bench |
+| Model undershoot error | 0 to 20 mA step, model against transistors | | 8.5 | 8.5 | % | CI run, model bench |
 
-The supply rejection misses the stretch goal of 40 dB at ss_cold and tt. The
-output voltage and the window are untrimmed.
+The dropout misses the specification's 250 mV at ss_cold by 3.4 mV, because
+the buffer's gate stops near 0.55 V there. The supply rejection misses the
+stretch goal of 40 dB at ss_cold and tt. The output voltage and the window are
+untrimmed.
 
 ## Self-test
 
@@ -99,12 +102,24 @@ A part passes when VOUT has come back inside the window 16 clock periods
 after the 10 mA step. Dropping TEST_EN clears the sequencer at once and
 removes the load.
 
+The sequencer's own bench runs the Verilator build of the logic in ngspice
+beside the Verilog-A model, with tester clocks of 100 kHz and 1 MHz, a good
+part, a part whose gate slews too slowly to recover, and a test cut short by
+TEST_EN. In the CI run above it counts 0 failures of 64 checks, and the Icarus
+reset test 0 unknown outputs. Through the stock OpenROAD flow on the
+sky130hd cells at a 1 MHz clock with a 5 % derate, the sequencer routes with
+0 violations, 798.4 ns of setup slack at the slow corner and 0.206 ns of hold
+slack at the fast corner.
+
 ## Main curves
 
 The curves come from `make datasheet`, which runs the sweeps of
 `datasheet/sweep.sh` and draws them with `datasheet/plot.py`. That run is not
 part of CI. Its figures and its failures are listed in the datasheet record
-(`doc/datasheet_record.md`), which the plotting script writes.
+(`doc/datasheet_record.md`), which the plotting script writes. The recorded
+run was made on the circuit of commit 7054cfe, which the later commits leave
+unchanged, and its figures agree with the CI run above where both measure
+the same thing.
 
 ![Load and line regulation](datasheet/regulation.png)
 
@@ -125,7 +140,7 @@ part of CI. Its figures and its failures are listed in the datasheet record
 The error amplifier, the buffer and the overshoot network are drawn by one
 Magic script each. Each passes the kit's DRC and matches its schematic in LVS.
 
-The areas are those of the CI run of commit 7054cfe.
+The areas are those of the CI run of commit 67c9a75.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
