@@ -23,10 +23,11 @@ DECIDE_EDGE = 18
 TOLERANCE = 0.25
 
 # Slow part
-# The pass gate carries 1 uF instead of about 3 pF, so the buffer slews it a
-# million times slower and VOUT is still outside the window 16 us after the
-# step. A cut sink current alone no longer slows the fitted model, whose
-# small-signal drive of G is a separate term.
+# The pass gate carries 1 uF instead of about 3 pF, so the buffer slews it
+# about 300,000 times slower and VOUT is still outside the window 16 us after
+# the step. A cut sink current does not slow the model, which holds its sink
+# limit at no less than twice the source current, itself about 12 uA with the
+# 11 mA of the test.
 SLOW_PART = "gate_capacitance=1e-6"
 
 DECK = """\

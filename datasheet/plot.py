@@ -39,7 +39,7 @@ def run_folder(bench, corner):
     return SWEEPS / f"{bench}_{corner}" / "spec" / bench / corner
 
 
-def figure(name, columns=1):
+def figure(columns=1):
     width = 4.2 * columns
     fig, axes = plt.subplots(1, columns, figsize=(width, 3.0), dpi=100, squeeze=False)
     return fig, axes[0]
@@ -64,25 +64,25 @@ def read_status():
         raise SystemExit("no build/datasheet/status.txt: run datasheet/sweep.sh first")
     for line in path.read_text().splitlines():
         bench, corner, code, command = line.split(" ", 3)
-        status[(bench, corner)] = (int(code), command)
+        status[(bench, corner)] = (int(code), command.strip())
     return status
 
 
 # Regulation
 def plot_regulation(status):
-    fig, (load_axis, line_axis) = figure("regulation", columns=2)
+    fig, (load_axis, line_axis) = figure(columns=2)
     for corner in CORNERS:
         folder = run_folder("regulation", corner)
         try:
             load = measure.read_table(folder / "load_regulation.txt")
             line = measure.read_table(folder / "line_regulation.txt")
-            current = -load["i-sweep"] if "i-sweep" in load else load[next(iter(load))]
+            current = load["i-sweep"]
             load_mv_per_ma = measure.load_regulation(current, load["v(vout)"])
             line_mv_per_v = measure.line_regulation(line["v(vin)"], line["v(vout)"])
         except (OSError, KeyError, ValueError) as error:
             fail(f"regulation at {corner}: {error}")
             continue
-        load_axis.plot(np.abs(current) * 1e3, load["v(vout)"], label=corner)
+        load_axis.plot(current * 1e3, load["v(vout)"], label=corner)
         line_axis.plot(line["v(vin)"], line["v(vout)"], label=corner)
         note(f"| Load regulation, 0 to 20 mA | {corner} | {load_mv_per_ma:.3f} mV/mA | {command(status, 'regulation', corner)} |")
         note(f"| Line regulation, 2.1 to 5.0 V at 10 mA | {corner} | {line_mv_per_v:.3f} mV/V | {command(status, 'regulation', corner)} |")
@@ -94,7 +94,7 @@ def plot_regulation(status):
 
 # Ground current
 def plot_ground(status):
-    fig, (axis,) = figure("ground")
+    fig, (axis,) = figure()
     for corner, label in TEMPERATURES.items():
         supplies, currents = [], []
         for folder in sorted((SWEEPS / f"ground_{corner}" / "spec" / "ground").glob(f"{corner}_vdd_*")):
@@ -120,7 +120,7 @@ def plot_ground(status):
 
 # Dropout
 def plot_dropout(status):
-    fig, (axis,) = figure("dropout")
+    fig, (axis,) = figure()
     for corner in CORNERS:
         loads, dropouts = [], []
         for load in DROPOUT_LOADS:
@@ -142,7 +142,7 @@ def plot_dropout(status):
 
 # Phase margin, from the loop bench's own figures
 def plot_phase_margin(status):
-    fig, (axis,) = figure("phase_margin")
+    fig, (axis,) = figure()
     for corner in CORNERS:
         path = run_folder("loop", corner) / "run.log"
         try:
@@ -174,7 +174,7 @@ def plot_phase_margin(status):
 
 # Supply rejection
 def plot_psrr(status):
-    fig, (axis,) = figure("psrr")
+    fig, (axis,) = figure()
     for corner in CORNERS:
         try:
             table = measure.read_table(run_folder("psrr_curve", corner) / "psrr.txt")
@@ -193,7 +193,7 @@ def plot_psrr(status):
 
 # Load step
 def plot_load_step(status):
-    fig, (axis,) = figure("load_step")
+    fig, (axis,) = figure()
     for corner in CORNERS:
         try:
             table = measure.read_table(run_folder("load_step_wave", corner) / "load_step.txt")
@@ -212,7 +212,7 @@ def plot_load_step(status):
 
 # Start-up
 def plot_startup(status):
-    fig, (axis,) = figure("startup")
+    fig, (axis,) = figure()
     for corner in CORNERS:
         try:
             table = measure.read_table(run_folder("startup_wave", corner) / "startup.txt")
@@ -232,9 +232,9 @@ def main():
     status = read_status()
 
     # Report the sweeps that failed
-    for (bench, corner), (code, command) in sorted(status.items()):
+    for (bench, corner), (code, line) in sorted(status.items()):
         if code != 0:
-            fail(f"{bench} at {corner} exited {code}: {command}")
+            fail(f"{bench} at {corner} exited {code}: {line}")
 
     # Draw each plot
     for step in (plot_regulation, plot_ground, plot_dropout, plot_phase_margin,
@@ -262,6 +262,10 @@ def main():
         lines.append("None.")
     RECORD.write_text("\n".join(lines) + "\n")
     print(f"wrote doc/datasheet_record.md, {len(failures)} failures")
+
+    # Fail the make target when a sweep or a measurement failed
+    if failures:
+        raise SystemExit(1)
 
 
 if __name__ == "__main__":

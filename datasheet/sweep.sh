@@ -28,7 +28,7 @@ one() {
   rm -rf "$folder"
   echo "sweep $bench at $corner"
   signoff sim "$config" "$bench" --corner "$corner" "$@" --out "$folder" > "$folder.log" 2>&1
-  echo "$bench $corner $? signoff sim $config $bench --corner $corner $*" >> "$out/status.txt"
+  echo "$bench $corner $? signoff sim $config $bench --corner $corner${*:+ $*}" >> "$out/status.txt"
 }
 export -f one
 export config out

@@ -168,7 +168,7 @@ the schematic, which has no wire load of its own any more.
 `signoff/overshoot.toml` signs the cell off alone with DRC, LVS and its own
 discharge bench. That bench holds VOUT at 1.8 V, feeds NB from a unit diode at
 50 nA, and raises G by 0.3 V in 1 us through 10 kOhm, as on a 20 mA release.
-The figures below are extracted.
+The figures below are extracted, from the CI run of ae169b6.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -209,12 +209,12 @@ bench. That bench feeds PB and NB from unit diodes at 50 nA with 2 pF each,
 holds VREF at 0.9 V, VOUT at 1.8 V through 1 kOhm and FB through 20 MOhm,
 loads E with a copy of the buffer's follower M12, and sweeps FB across VREF.
 It reads the gain and the offset where E is halfway between its floor and
-the clamp. The figures below are extracted.
+the clamp. The figures below are extracted, from the CI run of ae169b6.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | DC gain | 30 to 50 dB | 35.61 dB | 32.85 dB | 38.90 dB | met |
-| Input offset | -36 to 36 mV | -33.6 to -3.3 mV | not judged | not judged | met |
+| Input offset | -36 to 36 mV | -32.5 to -2.4 mV | not judged | not judged | met |
 
 The sign-off judges the offset on its 30 samples at tt only. Without
 mismatch, `signoff sim` reads -7.6 mV at ss_cold and -23.3 mV at ff_hot. The
@@ -254,7 +254,7 @@ feeds PB and NB from unit diodes at 50 nA, loads G with a copy of the pass
 device whose drain sits 250 mV below VIN, and loads BOOST with the
 amplifier's diode MD and CB. E falls within 1 us from 1.0 V to 0.2 V, the
 amplifier's floor under the 20 mA boost, and the bench reads the lowest G.
-The figures below are extracted.
+The figures below are extracted, from the CI run of ae169b6.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

@@ -516,12 +516,19 @@ only the bench's own sums carry the names of the rows.
 ## Slow part of the sequencer bench passed
 
 The slow part of the sequencer bench cut the model's pull-down on the pass
-gate to 10 nA plus 0.1 % of the pass current. Once the model's buffer gained
-a small-signal drive of G of its own (`buffer_linear`), the cut left VOUT only
-20 mV low under the 10 mA step, the window read the part as good, and the
-bench counted two failures in the CI run. The slow part now puts 1 uF on the
-pass gate instead of about 3 pF, and VOUT falls 175 mV and is still outside
-the window at the read edge.
+gate to 10 nA plus 0.1 % of the pass current. The final model holds its sink
+limit at no less than twice its source current, which is about 12 uA with the
+11 mA of the test, so the cut left VOUT only 20 mV low under the 10 mA step,
+the window read the part as good, and the bench counted two failures in a CI
+run. The slow part now puts 1 uF on the pass gate instead of about 3 pF, and
+VOUT falls 175 mV and is still outside the window at the read edge.
+
+## Datasheet dropout read at the source
+
+The first dropout sweep of the datasheet took VIN from the swept source, in
+front of the 1 ohm source impedance, and read 185 mV at tt where the sign-off
+bench reads 164.9 mV at the pin. At 20 mA the source impedance drops 20 mV.
+The sweep now writes v(vin) at the pin, and both read 165 mV at tt.
 
 ## Behavioural model
 
