@@ -9,7 +9,9 @@ reviewed again from the specification and the changed plan alone. The table give
 finding with its failing case, its severity, the fix in the design and the
 bench or row that now covers it. Rows are named as in the specification's
 table, and benches as in the sign-off configuration. Figures come from
-``signoff run signoff/invarail.toml`` on the schematic netlists.
+``signoff run signoff/invarail.toml`` in the CI run of 67c9a75, with the
+error amplifier, buffer and overshoot network simulated from their
+extraction.
 
 Findings of the plan review
 ---------------------------
@@ -30,21 +32,23 @@ Findings of the plan review
      - The buffer has a low-side path, a PMOS stage on E (ML5) from a
        ground-referenced follower, which drives the pull-down ML9 beside M14
        as E nears its floor. The pass device is 3 mm.
-     - ``dropout`` bench at ss_cold prints G (0.39 V with 20 mA in the pass
-       device), ``dropout`` and ``accuracy`` rows.
+     - ``dropout`` bench prints G, 0.548 V at ss_cold with 20 mA in the
+       pass device, where the ``dropout`` row misses at 253.4 mV and stays
+       in the pending list. ``accuracy`` row at 2.1 V and 20 mA.
    * - 2
      - The inner loop through Cc has little margin at 20 mA, and a break at
        SENSE does not show it.
      - serious
      - The loop bench breaks at SENSE and at E and reports both margins.
-       Cc is about 8 pF and C_E about 0.25 pF. Less C_E let the inner loop
-       peak near 100 uA at ff_hot.
+       Cc is 16 pF and CE 0.65 pF. The lowest margin, 46.6 degrees at
+       ss_cold, is on the break at E.
      - ``phase_margin`` row, both breaks.
    * - 3
      - Phase margin dips near 10 uA of load when the amplifier's gain is high.
      - serious
-     - The amplifier's gain is held to about 45 to 50 dB, and the loop bench
-       sweeps 0, 1, 3, 10, 30 and 100 uA and 1, 5 and 20 mA.
+     - The amplifier's gain is 33 to 39 dB, below the plan's 45 to 50 dB,
+       and the loop bench sweeps 0, 1, 3, 10, 30 and 100 uA and 1, 2, 5, 10
+       and 20 mA.
      - ``phase_margin`` row at every corner.
    * - 4
      - M17 removes well under 1 mV of the overshoot on a 20 mA release.
@@ -108,7 +112,8 @@ Cases of the second reading
        on E was cut so that E slews faster. The load step bench repeats the
        rising edge 20 us after a release and again about 60 ms later, while
        VOUT is still 15 mV high, and reports every edge.
-     - ``undershoot`` row, 72 mV worst over the three edges and corners.
+     - ``undershoot`` row, 94.9 mV worst over the three edges and corners,
+       at ff_hot.
    * - 11
      - WIN_OK floats into the always-powered sequencer while TEST_EN is low,
        and a mid-rail input draws tens of microamps.

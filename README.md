@@ -83,8 +83,12 @@ The verdict of the whole run is SIGNOFF OPEN. Every row that is not met is
 listed with its reason in `signoff/pending`, which CI prints at the end. The
 dropout misses at ss_cold by a few millivolts, because the buffer's gate only
 reaches about 0.5 V there with E at the amplifier's floor. The buffer's
-low-side path still holds G at ss_cold and light load. The design notes give
-the details, the attempts and the table of crossings.
+low-side path still holds G at ss_cold and light load. At the crossings of
+the ranges, run outside CI, the dropout also misses at both slow crossings,
+and the undershoot reaches 110.5 mV at ff, 70 C, 5 V with high resistors and
+capacitors, where the bias current and with it the amplifier's standing
+currents are lowest. The design notes give the details, the attempts and the
+table of crossings.
 
 ## Ports
 
@@ -261,8 +265,9 @@ The figures below are extracted, from the CI run of ae169b6.
 | Lowest G with E at its floor | at most 0.3 V | 0.124 V | 0.479 V | 0.109 V | open |
 
 At ss_cold the low-side path takes over too late in E, and G reaches
-0.288 V only with E at 0.15 V. The whole circuit still meets the dropout
-there, and the row stays in the pending list together with the low-side path.
+0.288 V only with E at 0.15 V. The same floor makes the whole circuit miss
+the dropout row there (253.4 mV against 250 mV), and both rows stay in the
+pending list together with the low-side path.
 
 The extracted wiring first cost 3.1 degrees at ss_cold. The design notes
 give the cause.

@@ -316,6 +316,12 @@ ff, 70 C, 5 V with high passives (ff_passives_high).
 | Test load | test_load, load with bleed | none | 8.95 mA | 11.25 mA | 11.73 mA | 8.59 mA |
 | Overshoot network | discharge, M17 standing and peak | 100 to 250 nA, at least 1.5 uA | 192 nA, 3.68 uA | 116 nA, 2.05 uA | 192 nA, 3.40 uA | 116 nA, 2.22 uA |
 | Window comparator | window, half-width | 30 to 70 mV | 51.0 to 53.6 mV | 50.7 to 50.9 mV | 50.4 to 51.0 mV | 50.8 to 50.9 mV |
+| Whole regulator | quiescent, ground current at no load | at most 2 uA (at tt) | 0.904 uA | 1.052 uA | 1.147 uA | 0.850 uA |
+| Whole regulator | accuracy, 30 samples, lowest and highest VOUT | 1.728 to 1.872 V | 1.743 to 1.846 V | 1.768 to 1.841 V | 1.746 to 1.845 V | 1.767 to 1.841 V |
+| Whole regulator | load_step, undershoot over three edges | at most 100 mV | 88.1 mV | 76.7 mV | 58.7 mV | 110.5 mV |
+| Whole regulator | load_step, overshoot | at most 60 mV | 19.9 mV | 23.3 mV | 25.3 mV | 22.7 mV |
+| Whole regulator | psrr at 10 kHz, stretch | at least 40 dB | 32.8 dB | 54.3 dB | 20.6 dB | 42.3 dB |
+| Whole regulator | function, regulation and self-test | at most 4 %, 1 | 2.91 %, 1 | 0.66 %, 1 | 0.96 %, 1 | 0.51 %, 1 |
 
 Every block works at every crossing. The dropout misses at both slow
 crossings, where G stops near 0.55 V because the amplifier's boosted cascode
@@ -325,9 +331,46 @@ described below. Before it, with the nominal taken at each crossing's own
 supply, ss_cold_high read 263.6 mV and ss_passives_low 248.8 mV. A trial
 with ML9 doubled to 120 um gave 228.6 mV there with the buffer on its
 schematic, but the loop at ss_cold fell to 31.3 deg between 1 and 10 mA, so
-it was not kept. The case stays listed in the pending list. The accuracy,
-load step, supply rejection, ground current and function benches were not
-run at the crossings.
+it was not kept. The case stays listed in the pending list.
+
+The whole-regulator benches were run at the crossings later, with the same
+command and the same extracted cells. The accuracy figures come from 30
+fixed-seed mismatch samples at each crossing, through the project row
+`crossing_accuracy` of `bench/design.toml`, and every other figure from the
+nominal circuit. The undershoot misses at ff_passives_high (next note). The
+supply rejection at 10 kHz misses its stretch target at both slow crossings,
+as it does at ss_cold.
+
+## Undershoot at fast transistors with high resistors
+
+At ff, 70 C and 5 V the undershoot of the first 0 to 20 mA edge is 94.9 mV
+with low passives (ff_hot) and 110.5 mV with high passives
+(ff_passives_high). The cause was found with ngspice runs of that first edge
+alone, taken from the load step deck rendered at ff_passives_high, with the
+passives' corners set apart and single devices scaled in the extracted
+netlist.
+
+| Run | Undershoot |
+|---|---|
+| Low resistors, low capacitors | 95.3 mV |
+| Low resistors, high capacitors | 98.9 mV |
+| High resistors, low capacitors | 106.7 mV |
+| High resistors, high capacitors | 110.9 mV |
+| Low resistors and capacitors, bias string 1.336 times longer | 106.7 mV |
+| High resistors, low capacitors, bias string 1.336 times shorter | 95.3 mV |
+| High resistors, low capacitors, amplifier's PB and NB devices 1.336 times wider | 98.8 mV |
+| High resistors, low capacitors, buffer's MUP 1.336 times wider | 106.2 mV |
+
+The sheet resistance of `res_high_po` is 1.336 times higher at the high
+corner than at the low one, so the bias current falls by the same factor,
+and with it the error amplifier's standing currents. These set how fast E
+follows the edge, and they cost about 11 mV. The capacitors add about 4 mV.
+The buffer's idle pull-up plays no part. A higher bias current for every
+block is no fix, because M17's standing current already reaches 192 nA at
+ss_cold against its limit of 250 nA, and the ground current would rise by
+the same factor. The amplifier's own currents could be raised in its
+schematic and layout, at a cost in ground current and offset. That has not
+been tried, and the case stays in the pending list.
 
 ## Dropout measured from the corner's supply
 
@@ -342,6 +385,22 @@ row). The attempts on it so far are M5 and M6 widened to 8 um (222 mV with the
 old nominal, schematic amplifier, but 7 degrees off the break at E), ML9
 doubled (31 degrees at ss_cold between 1 and 10 mA) and the low-side
 candidates of the second round, none of which moved the dropout.
+
+A wider pass device was tried last, with the drawn cells extracted. The
+figures come from `signoff sim signoff/invarail.toml BENCH --corner CORNER`,
+except the undershoot and start-up of the first row, which come from the CI
+run of 67c9a75.
+
+| Pass device | Dropout at ss_cold | G there | Lowest margin at ss_cold | Undershoot tt, ff_hot | Start-up ss_cold |
+|---|---|---|---|---|---|
+| 3.0 mm, as built | 253.4 mV | 0.548 V | 46.6 deg | 94.4, 94.9 mV | 963 us |
+| 3.3 mm | 244.9 mV | 0.564 V | 44.95 deg | not run | not run |
+| 3.5 mm | 239.9 mV | 0.573 V | 43.9 deg | 93.0, 94.0 mV | 974 us |
+
+Each lowest margin is on the break at E at 5 mA, where the larger gm and
+gate capacitance of the pass device slow the inner loop through Cc. The
+3.3 mm device meets the dropout by 5 mV but misses the phase margin row at
+44.95 degrees, so the pass device stays at 3 mm.
 
 ## Third load edge never placed at ff_hot
 
