@@ -11,7 +11,8 @@ bench or row that now covers it. Rows are named as in the specification's
 table, and benches as in the sign-off configuration. Figures come from
 ``signoff run signoff/invarail.toml`` in the CI run of 67c9a75, with the
 error amplifier, buffer and overshoot network simulated from their
-extraction.
+extraction. The figures of the trials in finding 14 and of the crossings in
+finding 20 come from the design runs that the design notes describe.
 
 Findings of the plan review
 ---------------------------
