@@ -82,9 +82,10 @@ Four faults are planted, and the same run catches each of them.
 The verdict of the whole run is SIGNOFF OPEN. Every row that is not met is
 listed with its reason in `signoff/pending`, which CI prints at the end. The
 dropout misses at ss_cold by a few millivolts, because the buffer's gate only
-reaches about 0.5 V there with E at the amplifier's floor. The buffer's
+reaches about 0.55 V there with E at the amplifier's floor. The buffer's
 low-side path still holds G at ss_cold and light load. At the crossings of
-the ranges, run outside CI, the dropout also misses at both slow crossings,
+the ranges, run outside CI with `bench/design.toml` on the circuit of
+878b0ae, the dropout also misses at both slow crossings,
 and the undershoot reaches 110.5 mV at ff, 70 C, 5 V with high resistors and
 capacitors, where the bias current and with it the amplifier's standing
 currents are lowest. The design notes give the details, the attempts and the

@@ -85,7 +85,7 @@ The dropout misses the specification's 250 mV at ss_cold by 3.4 mV, because
 the buffer's gate stops near 0.55 V there. Beyond these corners, with fast
 transistors at 5.0 V and 70 C but high resistors and capacitors, the
 undershoot reaches 110.5 mV, above the specification's 100 mV, in a run
-outside CI with `bench/design.toml`. The supply rejection misses the
+outside CI with `bench/design.toml` on the circuit of 878b0ae. The supply rejection misses the
 stretch goal of 40 dB at ss_cold and tt. The output voltage and the window are
 untrimmed.
 

@@ -333,8 +333,8 @@ with ML9 doubled to 120 um gave 228.6 mV there with the buffer on its
 schematic, but the loop at ss_cold fell to 31.3 deg between 1 and 10 mA, so
 it was not kept. The case stays listed in the pending list.
 
-The whole-regulator benches were run at the crossings later, with the same
-command and the same extracted cells. The accuracy figures come from 30
+The whole-regulator benches were run at the crossings later, on the circuit
+of 878b0ae, with the same command and the same extracted cells. The accuracy figures come from 30
 fixed-seed mismatch samples at each crossing, through the project row
 `crossing_accuracy` of `bench/design.toml`, and every other figure from the
 nominal circuit. The undershoot misses at ff_passives_high (next note). The
@@ -346,7 +346,8 @@ as it does at ss_cold.
 At ff, 70 C and 5 V the undershoot of the first 0 to 20 mA edge is 94.9 mV
 with low passives (ff_hot) and 110.5 mV with high passives
 (ff_passives_high). The cause was found with ngspice runs of that first edge
-alone, taken from the load step deck rendered at ff_passives_high, with the
+alone, taken from the load step deck rendered at ff_passives_high on the
+circuit of 878b0ae, with the
 passives' corners set apart and single devices scaled in the extracted
 netlist.
 
@@ -386,7 +387,8 @@ old nominal, schematic amplifier, but 7 degrees off the break at E), ML9
 doubled (31 degrees at ss_cold between 1 and 10 mA) and the low-side
 candidates of the second round, none of which moved the dropout.
 
-A wider pass device was tried last, with the drawn cells extracted. The
+A wider pass device was tried last, on the circuit of 878b0ae with only
+the pass device's multiplier changed and the drawn cells extracted. The
 figures come from `signoff sim signoff/invarail.toml BENCH --corner CORNER`,
 except the undershoot and start-up of the first row, which come from the CI
 run of 67c9a75.
