@@ -96,4 +96,8 @@ meas tran m17_peak max i(Vreplica) from=600u to=$third_rise
 let m17_ua = m17_peak * 1e6
 echo "m17_peak_ua = $&m17_ua"
 .endc
+
+* Settling and second dip of the first edge, on the second run
+* Its control block runs after the one above, on the last plot.
+.include "$ROOT/bench/edge_settling.inc"
 .end

@@ -16,8 +16,8 @@ SIGNALS = ["clk", "test_en", "load_en", "test_done", "test_pass", "win_ok", "vou
 
 # Sequencer timing in tester clock periods
 # TEST_EN rises half a period before a clock edge, the flops leave reset on
-# the second edge, and LOAD_EN rises 64 edges later.
-LOAD_PERIODS = 65.5
+# the second edge, and LOAD_EN rises 256 edges later.
+LOAD_PERIODS = 257.5
 READ_EDGE = 16
 DECIDE_EDGE = 18
 TOLERANCE = 0.25
@@ -326,12 +326,12 @@ def main():
             return 1
 
     # Tests as (TEST_EN rise, TEST_EN fall, expected test_pass) in clock periods
-    # None as the result drops TEST_EN while LOAD_EN is high.
+    # None as the result drops TEST_EN while LOAD_EN is high, 8.5 periods after it rose.
     cases = [
-        Case("good_1mhz", 1e-6, "", [(20, 124, True)], 140),
-        Case("good_100khz", 10e-6, "", [(20, 124, True)], 140),
-        Case("slow_1mhz", 1e-6, SLOW_PART, [(20, 124, False)], 140),
-        Case("drop_1mhz", 1e-6, "", [(20, 94, None), (150, 254, True)], 270),
+        Case("good_1mhz", 1e-6, "", [(20, 316, True)], 332),
+        Case("good_100khz", 10e-6, "", [(20, 316, True)], 332),
+        Case("slow_1mhz", 1e-6, SLOW_PART, [(20, 316, False)], 332),
+        Case("drop_1mhz", 1e-6, "", [(20, 286, None), (342, 638, True)], 654),
     ]
 
     # Run the sequencer around the model

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int BLEED_CYCLES = 64,
+    parameter int BLEED_CYCLES = 256,  // shortest power of two in which VOUT settles from the bleed at 1 MHz
     parameter int READ_EDGE = 16
 ) (
     input  logic clk,

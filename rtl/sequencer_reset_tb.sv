@@ -5,7 +5,7 @@
 module sequencer_reset_tb;
 
   localparam time PERIOD = 1000;
-  localparam int LOAD_EDGE = 2 + 64;
+  localparam int LOAD_EDGE = 2 + 256;
   localparam int READ_EDGE = 16;
   localparam int DECIDE_EDGE = READ_EDGE + 2;
 
@@ -92,7 +92,7 @@ module sequencer_reset_tb;
     start_edge = edge_count;
 
     // Wait for load_en
-    while (low_load_en !== 1'b1 && edge_count - start_edge < 200) begin
+    while (low_load_en !== 1'b1 && edge_count - start_edge < 400) begin
       @(posedge clk);
       #1;
       if (low_test_done !== 1'b0) fail("test_done before the load");

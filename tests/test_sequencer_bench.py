@@ -1,5 +1,6 @@
 """Sequencer bench measurements."""
 
+import bisect
 import importlib.util
 import pathlib
 
@@ -14,19 +15,24 @@ STEP = 0.01
 
 
 def square(times, edges):
-    """Return 1.8 V between each (rise, fall) pair and 0 V elsewhere."""
-    return [1.8 if any(rise <= time < fall for rise, fall in edges) else 0.0 for time in times]
+    """Return 1.8 V between each (rise, fall) pair and 0 V elsewhere, for ordered pairs."""
+    starts = [rise for rise, _ in edges]
+    levels = []
+    for time in times:
+        index = bisect.bisect_right(starts, time) - 1
+        levels.append(1.8 if index >= 0 and time < edges[index][1] else 0.0)
+    return levels
 
 
-def session(load=85.5, done=103.5, passed=True, window_ok=True, stop=140.0):
-    """Return ideal waveforms of one test with a 1 s clock, TEST_EN from 20 to 124."""
-    clear = 124.05
+def session(load=277.5, done=295.5, passed=True, window_ok=True, stop=332.0):
+    """Return ideal waveforms of one test with a 1 s clock, TEST_EN from 20 to 316."""
+    clear = 316.05
     times = [index * STEP for index in range(int(stop / STEP) + 1)]
     clock = [(k + 0.5, k + 1.0) for k in range(int(stop) + 1)]
     return {
         "time": times,
         "clk": square(times, clock),
-        "test_en": square(times, [(20.0, 124.0)]),
+        "test_en": square(times, [(20.0, 316.0)]),
         "load_en": square(times, [(load, done)]),
         "test_done": square(times, [(done, clear)]),
         "test_pass": square(times, [(done, clear)] if passed else []),
@@ -92,34 +98,36 @@ def test_test_points():
 
 def test_ideal_pass_and_fail():
     print("ideal sessions")
-    assert failed(bench.check_test(session(), 1.0, 20, 124, True, 140.0)) == []
-    assert failed(bench.check_clear(session(), 1.0, 124, None, 140.0)) == []
+    assert failed(bench.check_test(session(), 1.0, 20, 316, True, 332.0)) == []
+    assert failed(bench.check_clear(session(), 1.0, 316, None, 332.0)) == []
     ideal_fail = session(passed=False, window_ok=False)
-    assert failed(bench.check_test(ideal_fail, 1.0, 20, 124, False, 140.0)) == []
+    assert failed(bench.check_test(ideal_fail, 1.0, 20, 316, False, 332.0)) == []
 
 
 def test_wrong_sessions_fail():
     print("sessions with one slip each")
-    early = failed(bench.check_test(session(done=102.5), 1.0, 20, 124, True, 140.0))
+    early = failed(bench.check_test(session(done=294.5), 1.0, 20, 316, True, 332.0))
     assert early == ["test_done rises 18 periods after LOAD_EN (17.00)"]
-    late_load = failed(bench.check_test(session(load=86.5, done=104.5), 1.0, 20, 124, True, 140.0))
-    assert late_load == ["LOAD_EN rises 65.5 periods after TEST_EN (66.50)"]
-    inverted = failed(bench.check_test(session(passed=False), 1.0, 20, 124, True, 140.0))
+    late_load = failed(bench.check_test(session(load=278.5, done=296.5), 1.0, 20, 316, True, 332.0))
+    assert late_load == ["LOAD_EN rises 257.5 periods after TEST_EN (258.50)"]
+    old_count = failed(bench.check_test(session(load=85.5, done=103.5), 1.0, 20, 316, True, 332.0))
+    assert old_count == ["LOAD_EN rises 257.5 periods after TEST_EN (65.50)"]
+    inverted = failed(bench.check_test(session(passed=False), 1.0, 20, 316, True, 332.0))
     assert inverted == ["test_pass holds 1"]
-    wrong_part = failed(bench.check_test(session(), 1.0, 20, 124, False, 140.0))
+    wrong_part = failed(bench.check_test(session(), 1.0, 20, 316, False, 332.0))
     assert "WIN_OK at the read edge is 0 (part as intended)" in wrong_part
     assert "test_pass holds 0" in wrong_part
 
 
 def test_drop_and_clear():
     print("TEST_EN dropped while LOAD_EN is high")
-    dropped = session(done=94.05, passed=False)
+    dropped = session(done=286.05, passed=False)
     dropped["test_done"] = [0.0] * len(dropped["time"])
-    assert failed(bench.check_test(dropped, 1.0, 20, 94, None, 140.0)) == []
-    assert failed(bench.check_test(session(), 1.0, 20, 94, None, 140.0)) == []
-    decided = failed(bench.check_test(session(), 1.0, 20, 110, None, 140.0))
+    assert failed(bench.check_test(dropped, 1.0, 20, 286, None, 332.0)) == []
+    assert failed(bench.check_test(session(), 1.0, 20, 286, None, 332.0)) == []
+    decided = failed(bench.check_test(session(), 1.0, 20, 302, None, 332.0))
     assert decided == ["no decision before TEST_EN falls", "LOAD_EN high when TEST_EN falls"]
     stuck = session()
-    stuck["test_done"] = square(stuck["time"], [(103.5, 200.0)])
-    assert failed(bench.check_clear(stuck, 1.0, 124, None, 140.0)) == [
+    stuck["test_done"] = square(stuck["time"], [(295.5, 400.0)])
+    assert failed(bench.check_clear(stuck, 1.0, 316, None, 332.0)) == [
         "test_done low within a quarter period of TEST_EN falling"]

@@ -105,9 +105,11 @@ table of crossings.
 | WIN_OK | output | High while VOUT is inside the window around its held value, held low while TEST_EN is low |
 
 TEST_EN must be low while VIN ramps up, and a test starts on its rising edge.
-The sequencer runs on the tester clock, raises LOAD_EN after 64 cycles of
+The sequencer runs on the tester clock, raises LOAD_EN after 256 cycles of
 bleed, captures WIN_OK on the 16th clock edge after that, and raises test_done
-two edges later with test_pass.
+two edges later with test_pass. The bleed is that long so that VOUT has
+settled from the bleed's own 1 mA step before the window holds its middle tap,
+also at a 1 MHz clock.
 
 ## Sequencer bench
 
@@ -130,7 +132,7 @@ bridges sample at 0.9 V and drive 20 ns edges through 3 kOhm. TEST_EN and
 LOAD_EN carry the gate load of the test load and the window comparator
 (1.73 pF and 0.88 pF, from an AC run of both cells at tt), and test_done and
 test_pass each drive a 20 pF tester channel. For each test the bench checks
-that LOAD_EN rises 65.5 cycles after TEST_EN, that the 10 mA load pulls VOUT
+that LOAD_EN rises 257.5 cycles after TEST_EN, that the 10 mA load pulls VOUT
 down, that test_done rises 18 cycles after LOAD_EN and LOAD_EN falls with
 it, that WIN_OK at the 16th edge and test_pass both give the expected result,
 and that the result holds until TEST_EN falls. After each fall of TEST_EN,
