@@ -27,9 +27,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 640 -430 0 1 {name=l5 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 600 -400 0 0 {name=l6 sig_type=std_logic lab=G}
-C {lab_pin.sym} 640 -370 0 1 {name=l7 sig_type=std_logic lab=G}
+C {lab_pin.sym} 640 -370 0 1 {name=l7 sig_type=std_logic lab=M15_DRAIN}
 C {lab_pin.sym} 640 -400 0 1 {name=l8 sig_type=std_logic lab=VIN}
-T {1/1000 copy of the pass device, two fingers around M16} 560 -350 0 0 0.15 0.15 {}
+T {1/1000 copy of the pass device, drain through MX, two fingers around M16} 560 -350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 -400 0 0 {name=M16 W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1240 -400 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1280 -370 0 1 {name=l15 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 1280 -400 0 1 {name=l16 sig_type=std_logic lab=VIN}
 T {caps the boost near 2 uA, short to keep PB quiet} 1200 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -400 0 0 {name=M12 W=10 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -400 0 0 {name=M12 W=20 L=0.7 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1600 -430 0 1 {name=l17 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1560 -400 0 0 {name=l18 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1600 -370 0 1 {name=l19 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1600 -400 0 1 {name=l20 sig_type=std_logic lab=G}
-T {own n-well tied to G, no body effect} 1520 -350 0 0 0.15 0.15 {}
+T {own n-well tied to G, wide so E sits 0.6 V above ground at ss, 0 C, no load, L 0.7 limits DIBL at 5 V} 1520 -350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -400 0 0 {name=M13 W=1 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ C {lab_pin.sym} 600 -140 0 0 {name=l30 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 640 -110 0 1 {name=l31 sig_type=std_logic lab=LOW_BIAS}
 C {lab_pin.sym} 640 -140 0 1 {name=l32 sig_type=std_logic lab=VIN}
 T {50 nA into the reference stack} 560 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=ML2 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=ML2 W=1.5 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -92,8 +92,8 @@ C {lab_pin.sym} 960 -170 0 1 {name=l33 sig_type=std_logic lab=LOW_BIAS}
 C {lab_pin.sym} 920 -140 0 0 {name=l34 sig_type=std_logic lab=LOW_BIAS}
 C {lab_pin.sym} 960 -110 0 1 {name=l35 sig_type=std_logic lab=LOW_STACK}
 C {lab_pin.sym} 960 -140 0 1 {name=l36 sig_type=std_logic lab=GND}
-T {upper diode of the ground reference} 880 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -140 0 0 {name=ML3 W=1 L=4 nf=1 mult=1
+T {upper diode of the ground reference, 1.5 wide so the stack fits under 2 V} 880 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -140 0 0 {name=ML3 W=1.5 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1560 -140 0 0 {name=l42 sig_type=std_logic lab=LOW_BIAS}
 C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=LOW_SOURCE}
 C {lab_pin.sym} 1600 -140 0 1 {name=l44 sig_type=std_logic lab=GND}
 T {wide follower, holds LOW_SOURCE under load, two units of ten fingers} 1520 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -140 0 0 {name=ML5 W=60 L=0.5 nf=6 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -140 0 0 {name=ML5 W=30 L=0.5 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -119,8 +119,8 @@ C {lab_pin.sym} 1920 -170 0 1 {name=l45 sig_type=std_logic lab=LOW_SOURCE}
 C {lab_pin.sym} 1880 -140 0 0 {name=l46 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1920 -110 0 1 {name=l47 sig_type=std_logic lab=LOW_GATE}
 C {lab_pin.sym} 1920 -140 0 1 {name=l48 sig_type=std_logic lab=LOW_SOURCE}
-T {turns on as E nears its floor, six fingers} 1840 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 120 0 0 {name=ML8 W=1 L=1 nf=1 mult=1
+T {turns on as E nears its floor, three fingers, small gate on E} 1840 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 120 0 0 {name=ML8 W=0.5 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -128,8 +128,8 @@ C {lab_pin.sym} 320 90 0 1 {name=l49 sig_type=std_logic lab=LOW_GATE}
 C {lab_pin.sym} 280 120 0 0 {name=l50 sig_type=std_logic lab=LOW_GATE}
 C {lab_pin.sym} 320 150 0 1 {name=l51 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 320 120 0 1 {name=l52 sig_type=std_logic lab=GND}
-T {diode for ML9} 240 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=ML9 W=60 L=1 nf=6 mult=1
+T {diode for ML9, 1:120} 240 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=ML9 W=30 L=0.5 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -137,4 +137,22 @@ C {lab_pin.sym} 640 90 0 1 {name=l53 sig_type=std_logic lab=G}
 C {lab_pin.sym} 600 120 0 0 {name=l54 sig_type=std_logic lab=LOW_GATE}
 C {lab_pin.sym} 640 150 0 1 {name=l55 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 640 120 0 1 {name=l56 sig_type=std_logic lab=GND}
-T {beside M14, pulls G to 0.3 V against M15, two units of three fingers around ML8} 560 170 0 0 0.15 0.15 {}
+T {beside M14, pulls G to 0.3 V against M15, short for a fast LOW_GATE} 560 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 120 0 0 {name=MX W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 960 90 0 1 {name=l57 sig_type=std_logic lab=M15_DRAIN}
+C {lab_pin.sym} 920 120 0 0 {name=l58 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 960 150 0 1 {name=l59 sig_type=std_logic lab=G}
+C {lab_pin.sym} 960 120 0 1 {name=l60 sig_type=std_logic lab=M15_DRAIN}
+T {holds M15 near the pass device drain at low G, so M15 stops overcopying at dropout} 880 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 120 0 0 {name=MLS W=1 L=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1280 90 0 1 {name=l61 sig_type=std_logic lab=LOW_SOURCE}
+C {lab_pin.sym} 1240 120 0 0 {name=l62 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1280 150 0 1 {name=l63 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1280 120 0 1 {name=l64 sig_type=std_logic lab=GND}
+T {25 nA keeps ML4 on, so LOW_SOURCE cannot float up to G} 1200 170 0 0 0.15 0.15 {}

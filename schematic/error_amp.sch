@@ -77,7 +77,7 @@ C {lab_pin.sym} 280 -140 0 0 {name=l26 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 320 -110 0 1 {name=l27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 320 -140 0 1 {name=l28 sig_type=std_logic lab=GND}
 T {one weak diode keeps M5 saturated at 2.1 V} 240 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -140 0 0 {name=M5 W=4 L=1 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -140 0 0 {name=M5 W=6 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -85,8 +85,8 @@ C {lab_pin.sym} 640 -170 0 1 {name=l29 sig_type=std_logic lab=E}
 C {lab_pin.sym} 600 -140 0 0 {name=l30 sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 640 -110 0 1 {name=l31 sig_type=std_logic lab=FOLD_E}
 C {lab_pin.sym} 640 -140 0 1 {name=l32 sig_type=std_logic lab=GND}
-T {Cc enters at its source, two fingers interdigitated with M6} 560 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=M6 W=4 L=1 nf=2 mult=1
+T {Cc enters at its source, 6 wide lowers the floor of E under boost, two fingers interdigitated with M6} 560 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 -140 0 0 {name=M6 W=6 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -113,10 +113,10 @@ C {lab_pin.sym} 1560 -140 0 0 {name=l42 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1600 -110 0 1 {name=l43 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1600 -140 0 1 {name=l44 sig_type=std_logic lab=VIN}
 T {matched to M7} 1520 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CE model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 120 0 0 {name=CE model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 90 0 1 {name=l47 sig_type=std_logic lab=E}
 C {lab_pin.sym} 300 150 0 1 {name=l48 sig_type=std_logic lab=GND}
-T {about 0.65 pF, holds the inner loop below the gate pole from 1 to 5 mA} 240 170 0 0 0.15 0.15 {}
+T {about 0.3 pF, with Cc sets how far E moves with VOUT on a load edge} 240 170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=MD W=2 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -171,7 +171,7 @@ C {lab_pin.sym} 280 380 0 0 {name=l70 sig_type=std_logic lab=BOOST_TAIL}
 C {lab_pin.sym} 320 410 0 1 {name=l71 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 380 0 1 {name=l72 sig_type=std_logic lab=VIN}
 T {tail boost} 240 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 380 0 0 {name=MK1 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 380 0 0 {name=MK1 W=16 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -179,8 +179,8 @@ C {lab_pin.sym} 960 350 0 1 {name=l77 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 920 380 0 0 {name=l78 sig_type=std_logic lab=CLAMP_HIGH}
 C {lab_pin.sym} 960 410 0 1 {name=l79 sig_type=std_logic lab=CLAMP_HIGH}
 C {lab_pin.sym} 960 380 0 1 {name=l80 sig_type=std_logic lab=VIN}
-T {first Vsg below VIN} 880 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 380 0 0 {name=MK2 W=4 L=1 nf=1 mult=1
+T {first Vsg below VIN, wide so the clamp clears the no-load E at ff, 70 C} 880 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 380 0 0 {name=MK2 W=16 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -222,19 +222,7 @@ C {lab_pin.sym} 780 670 0 1 {name=l309 sig_type=std_logic lab=FOLD_E}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 640 0 0 {name=CC5 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
 C {lab_pin.sym} 940 610 0 1 {name=l310 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 940 670 0 1 {name=l311 sig_type=std_logic lab=FOLD_E}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 640 0 0 {name=CC6 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 610 0 1 {name=l312 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1100 670 0 1 {name=l313 sig_type=std_logic lab=FOLD_E}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 640 0 0 {name=CC7 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 610 0 1 {name=l314 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1260 670 0 1 {name=l315 sig_type=std_logic lab=FOLD_E}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 640 0 0 {name=CC8 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1420 610 0 1 {name=l316 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1420 670 0 1 {name=l317 sig_type=std_logic lab=FOLD_E}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 640 0 0 {name=CC9 model=cap_mim_m3_1 W=29.89 L=29.89 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1580 610 0 1 {name=l318 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1580 670 0 1 {name=l319 sig_type=std_logic lab=FOLD_E}
-T {CC1 to CC9, units of 29.89 um with the area and edge of one 90 um plate, about 16 pF, keep the loop in the Miller regime from 30 uA} 240 690 0 0 0.15 0.15 {}
+T {CC1 to CC5, units of 29.89 um, about 8.3 pF, half of the earlier Cc, which doubles the corner gm(M5)/Cc of the inner loop} 240 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=CB1 model=cap_mim_m3_1 W=28.48 L=28.48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 1 {name=l332 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 300 930 0 1 {name=l333 sig_type=std_logic lab=GND}

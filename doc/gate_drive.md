@@ -1,0 +1,104 @@
+# Invarail pass gate drive
+
+The pass gate G is driven by the buffer between the error amplifier's output
+E and the 3 mm pass device. This page describes the reworked drive, from the
+follower that sets G at light load to the low-side path that takes G down to
+the dropout point. Figures marked "schematic" come from
+`signoff sim signoff/invarail.toml BENCH --schematic` on the circuit described
+here, before the buffer and the amplifier were drawn again.
+
+## Structure
+
+The follower M12 is a PMOS source follower from E to G in its own n-well tied
+to G. Its drain current flows into the diode M13, and M14 mirrors it eight
+times onto G as a shunt pull-down. The pull-up on G is MUP (a 100 nA PB
+mirror) and M15, a 1/1000 copy of the pass device with its gate on G, which
+raises the follower's current in proportion to the load. M16 sends a
+1/28000 copy of the load to the amplifier's boost input BOOST.
+
+Below the follower's reach, the low-side path pulls G down. ML5, a PMOS with
+its gate on E, conducts from the node LOW_SOURCE into the diode ML8 as E
+approaches its floor, and ML9 mirrors that current 120 times onto G.
+LOW_SOURCE is held by the NMOS follower ML4 from a two-diode reference stack
+(ML1 into ML2 and ML3). MLS sinks 25 nA from LOW_SOURCE, so ML4 always
+conducts and LOW_SOURCE cannot float up to G at light load.
+
+MX is a PMOS in series with M15's drain, with its gate on ground. While G is
+high, MX is a closed switch and M15 is diode-connected as before. When G falls
+below about one threshold, MX holds M15's drain near 1.7 V, close to the pass
+device's own drain, so M15 copies the pass device in the triode region
+instead of overcopying it in saturation. At 20 mA and 2.1 V at ss, 0 C, M15
+carries 22.6 uA instead of 30.9 uA, and the low-side path has less pull-up to
+overcome at the dropout point.
+
+| Device | Size (W/L um, fingers) | Role |
+|---|---|---|
+| M12 | 20/0.7, 2 | Follower from E to G, own n-well on G |
+| M13, M14 | 1/1, 8/1 with 8 fingers | Shunt feedback, 8 times |
+| MUP | 2/4 | 100 nA pull-up from PB |
+| M15 | 3/0.5, 2 | 1/1000 copy of the pass device |
+| MX | 1/0.5 | Drain limiter of M15, gate on ground |
+| M16, MLIMIT | 0.42/2, 10/1 | Load sense for the amplifier's boost |
+| ML1, ML2, ML3 | 1/4, 1.5/4, 1.5/4 | 50 nA reference stack for LOW_SOURCE |
+| ML4, MLS | 200/0.5, 20 fingers; 1/8 | Follower and its 25 nA sink |
+| ML5 | 30/0.5, 3 | Low-side input on E |
+| ML8, ML9 | 0.5/1; 30/0.5, 3 | 120 times mirror onto G, short for a fast LOW_GATE |
+
+The amplifier changes with the drive. Cc is 8.3 pF in five units instead of
+16.6 pF in nine, and CE is 0.3 pF instead of 0.65 pF. The ratio Cc/C_E, which
+sets how far E moves with VOUT on a load edge, stays near 20, while the corner
+gm(M5)/Cc of the inner loop through Cc doubles. M5 and M6 are 6 um wide
+instead of 4 um, which lowers the floor of E under the boost. The clamp
+diodes MK1 and MK2 are 16 um wide instead of 4 um, because the follower's
+lower source-gate voltage needs E up to 4.3 V at no load at ff, 70 C and 5 V.
+
+The pass device stays at 3 mm. A DC run of it at ss, 0 C, with 195 mV from VIN
+to VOUT and G at 0.3 V, carries 26.7 mA, so 3 mm meets 200 mV less the 5 mV
+wiring budget once the drive takes G to 0.3 V. A 3.3 mm device moved the
+schematic dropout at ss_cold only from 221 to 217 mV and cost 1.6 degrees at
+ss_cold and at ff, 70 C, 2.1 V.
+
+## Operating points
+
+The tables give G, E, the follower's current (M12 plus M14), the low-side
+path's current (ML9), M15 and the follower's share of the pull-down on G, at
+2.1 V for ss_cold and at the corner's supply otherwise, schematic, from
+`signoff sim bench/design.toml operating_point --corner CORNER --schematic`.
+
+| ss_cold | G | E | Follower | Low-side | M15 | Follower share |
+|---|---|---|---|---|---|---|
+| 0 | 1.401 V | 0.650 V | 15.5 nA | 24.7 nA | 0.91 nA | 38 % |
+| 1 uA | 1.326 V | 0.628 V | 4.2 nA | 40.7 nA | 5.6 nA | 9 % |
+| 30 uA | 1.182 V | 0.565 V | 0.6 nA | 174 nA | 135 nA | 0.3 % |
+| 1 mA | 1.003 V | 0.426 V | 0.2 nA | 2.65 uA | 2.61 uA | 0 % |
+| 20 mA | 0.627 V | 0.252 V | 0 | 22.6 uA | 22.6 uA | 0 % |
+
+At tt and ff_hot the follower carries more than 97 % of the pull-down at every
+load from 0 to 20 mA. At ss, 0 C and 2.1 V the follower's range in E is only
+0.25 V above the amplifier's floor, and the low-side path shares G with it at
+no load and holds G from about 1 uA up.
+
+## Expected figures
+
+| Row | Schematic | Limit |
+|---|---|---|
+| Dropout at ss_cold, tt, ff_hot | 221, 123, 98 mV | at most 250 mV |
+| Lowest phase margin, both breaks | 50.5 deg at ss_cold | at least 45 deg |
+| Undershoot, worst of three edges | 70.1 mV at ff_hot | at most 100 mV |
+| Overshoot | 15.8 mV at ss_cold | at most 60 mV |
+| Ground current at tt | 0.931 uA | at most 2 uA, stretch 1 uA |
+| Start-up at ss_cold | 927 us | at most 1000 us |
+| Buffer gate floor at ss_cold | 0.24 V | at most 0.3 V |
+
+The first 0 to 20 mA edge at tt settles within 1 % in 37 us with a second dip
+of 45 mV. The dip comes from the boost. While BOOST charges CB over about
+40 us, the rising fold currents pull FOLD_E down by about 0.1 V, and the
+current that this draws through Cc acts as a 20 mV offset at FB until BOOST
+has settled.
+
+## Self-test hold
+
+The sequencer bleeds for 256 tester cycles instead of 64 before it raises
+LOAD_EN, so that VOUT has settled from the bleed's own 1 mA step when the
+window holds its middle tap, at 1 MHz as at 100 kHz. The read stays 16 cycles
+after the load.
