@@ -16,7 +16,7 @@ Rtest_en test_en 0 10k
 Rload_en load_en 0 10k
 
 .tran 1u 3m uic
-.save v(vout) v(vin)
+.save v(vout) v(vin) i(vsupply)
 
 .control
 run
@@ -32,5 +32,15 @@ if peak > 1.872
 end
 echo "peak_v = $&peak"
 echo "settle_us = $&settle"
+
+* Highest output and supply current over the whole ramp
+* The supply current includes the few milliamperes that charge the 1 uF
+* output while it follows the ramp, and a drive left on while E sits at its
+* floor shows above them.
+meas tran vout_max max v(vout)
+meas tran supply_min min i(vsupply)
+let supply_peak = -supply_min * 1000
+echo "vout_max_v = $&vout_max"
+echo "supply_peak_ma = $&supply_peak"
 .endc
 .end

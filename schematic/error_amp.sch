@@ -189,7 +189,7 @@ C {lab_pin.sym} 1240 380 0 0 {name=l82 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 1280 410 0 1 {name=l83 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 1280 380 0 1 {name=l84 sig_type=std_logic lab=CLAMP_HIGH}
 T {second Vsg} 1200 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 380 0 0 {name=MK3 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 380 0 0 {name=MK3 W=1 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1600 350 0 1 {name=l85 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 1560 380 0 0 {name=l86 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1600 410 0 1 {name=l87 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1600 380 0 1 {name=l88 sig_type=std_logic lab=GND}
-T {50 nA through the stack} 1520 430 0 0 0.15 0.15 {}
+T {25 nA through the stack, low so the clamp sits above the no-load E} 1520 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 380 0 0 {name=MK4 W=1 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -474,6 +474,99 @@ crossover, through the boost's path from M16 into the folds, so the loop
 became conditionally stable there. The buffer keeps its first low-side path,
 and the finding stays in the pending list.
 
+## Gate drive, third round
+
+The third round reworked the buffer and the amplifier's output stage
+together, as the page "Invarail pass gate drive" describes. The trials below
+ran the project's bench decks in ngspice with the corner's kit header as
+`signoff sim` renders it and trial netlists of the buffer and the amplifier
+in place of the drawn cells. Those trial netlists and runs are not in the
+repository, so their figures are design figures, not sign-off figures.
+
+### LOW_SOURCE drooped with the path's current
+
+With ML4 alone holding LOW_SOURCE, the node fell as ML5's current rose,
+which degenerated ML5 just where the dropout needs it. A trial with
+LOW_SOURCE held by an ideal source at 1.16 V gave a gate floor of 0.16 V, a
+dropout of 223 mV and 51 degrees at ss_cold, with the follower carrying 11 %,
+43 % and 96 % of G's pull-down at 0, 1 uA and 30 uA. Stiffness of LOW_SOURCE
+was the lever. ML4 is now 200/0.5 and MLS keeps 25 nA in it at every load,
+so its source-gate voltage stays on the slope of its subthreshold region.
+
+### Regulated LOW_SOURCE ran out of headroom or convergence
+
+Four regulated versions of LOW_SOURCE were tried: a PMOS mirror that
+regulated ML4's current, a small transconductance amplifier, a copy of the
+path's current fed forward into ML4, and a flipped voltage follower. Two
+needed more than 2.1 V at ss, 0 C. A stack of two NMOS diodes with an NMOS
+follower ran out of headroom between 1.93 and 2.03 V, since the follower's
+body effect adds 0.2 to 0.3 V. The other two met 2.1 V, but ngspice failed
+to converge on them in the loop bench, with 21 stepping failures, and in the
+old dropout sweep, with 129 points that fell back to a transient operating
+point. None was kept.
+
+### LOW_SOURCE from VOUT latched
+
+Feeding LOW_SOURCE from VOUT instead of VIN made the path's reference sag
+with the output. At 5 mA the regulator latched low, because a falling VOUT
+weakened the pull-down that was to restore it. VIN stays the source.
+
+### Degeneration on M15 raised the buffer's gain
+
+A resistor in M15's source, meant to keep its copy of the load honest at low
+G, raised the buffer's gain from E to G, and the loop at ss_cold fell to 18
+degrees. M15 at 1/2000 and 1/3000 of the pass device instead of 1/1000 took
+the follower's current away at heavy load, and the margin collapsed too. MX,
+a PMOS with its gate on ground in M15's drain, now holds M15 in the triode
+region with the pass device once G falls below a threshold. At 20 mA, 2.1 V
+and ss, 0 C, M15 carries 22.6 uA instead of 30.9 uA. A narrower MX, 0.42 to
+0.8 um wide, lowered the gate floor further but cost margin, so MX is 1/0.5.
+
+### A longer low-side mirror slowed LOW_GATE
+
+A 1:240 and a 1:480 mirror from ML8 to ML9 reached well at ss_cold, but
+LOW_GATE's pole fell with ML8's smaller current, and at ff, 70 C, 2.1 V with
+low passives the loop read 26 to 38 degrees. A standing sink on LOW_GATE to
+speed it up raised the buffer's gain about ten times and made the loop
+unstable. The mirror is 1:120 with ML8 0.5/1 and ML9 30/0.5, short for a
+fast LOW_GATE.
+
+### Length of the follower
+
+M12 at L = 0.5 um gave the follower the most share at ss_cold, but at ff,
+70 C and 5 V its drain-induced barrier lowering raised the no-load E into the
+clamp, the buffer's gain collapsed there, VOUT idled at 1.829 V and the load
+step bench could not place its third edge. At L = 1 um the follower's share
+at ss_cold and no load fell to 15 %. M12 is 20/0.7 with two fingers, and the
+clamp diodes MK1 and MK2 are 16 um wide so that E can rise to 4.3 V at no
+load at ff, 70 C and 5 V. VOUT idles at 1.8077 V there, 7.7 mV high, well
+inside the accuracy row.
+
+### Second dip after the first edge
+
+The first 0 to 20 mA edge now settles within 1 % in 31 to 39 us, but VOUT
+dips a second time by 31 to 45 mV below its final value, against the
+project's target of 5 mV. The dip comes from the boost. While BOOST charges
+CB over about 40 us, the rising fold currents pull FOLD_E down by about
+0.1 V, and the current this draws through Cc acts as an offset of about
+20 mV at FB until BOOST has settled. A smaller CB removed the dip but cut the
+margin of the boost's own loop. A faster tail boost and a cascode bias that
+tracked FOLD_E (MS6) both made the dip deeper. The dip stays, and the README
+lists it against its target.
+
+### DC sweeps landed on false states
+
+The dropout bench's DC sweep of the supply, and the accuracy bench's
+operating points, each restart from gmin stepping when a step fails, and
+then fall back to a transient operating point. With the new drive single
+points landed on false states, such as 2.05 V at ff_hot, 2.1 V, and the old
+design already had about 250 stepping failures at ff_hot. The dropout bench
+now ramps the supply from 3.3 V to 1.8 V over 30 ms after a 1 ms hold, with
+the 1 uF output on, and agrees with the old DC sweep within about 1 mV on
+the old circuit. The accuracy bench now steps the load through eleven levels
+from 1 nA to 20 mA in one transient, with 8 ms at each level. The
+datasheet's dropout curves ramp the same way.
+
 ## Generator shifts a device without its top gate contact
 
 With `topc 0` the kit's MOS generator centres the device's bounding box on

@@ -44,10 +44,11 @@ overcome at the dropout point.
 | ML5 | 30/0.5, 3 | Low-side input on E |
 | ML8, ML9 | 0.5/1; 30/0.5, 3 | 120 times mirror onto G, short for a fast LOW_GATE |
 
-The amplifier changes with the drive. Cc is 8.3 pF in five units instead of
-16.6 pF in nine, and CE is 0.3 pF instead of 0.65 pF. The ratio Cc/C_E, which
-sets how far E moves with VOUT on a load edge, stays near 20, while the corner
-gm(M5)/Cc of the inner loop through Cc doubles. M5 and M6 are 6 um wide
+The amplifier changes with the drive. Cc is 9.0 pF in five units instead of
+16.2 pF in nine, and CE is 0.30 pF instead of 0.66 pF, at tt from an AC run
+of the kit's MIM model. The ratio Cc/C_E, which sets how far E moves with
+VOUT on a load edge, goes from about 25 to about 31 before wiring, while the
+corner gm(M5)/Cc of the inner loop through Cc nearly doubles. M5 and M6 are 6 um wide
 instead of 4 um, which lowers the floor of E under the boost. The clamp
 diodes MK1 and MK2 are 16 um wide instead of 4 um, because the follower's
 lower source-gate voltage needs E up to 4.3 V at no load at ff, 70 C and 5 V.
