@@ -18,19 +18,16 @@ VREF = float(os.environ["SIGNOFF_VREF"])
 VOUT = 1.8
 STEP = 20e-3
 LIGHT = 0.2e-6
+OUTPUT_CAPACITANCE = 1e-6
+PROBE_FREQUENCY = 3e6
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|failed!|no such vector|simulation\(s\) aborted|"
                      r"unable to open|not a valid .* line|undefined parameter|too (few|many) parameters", re.I)
 
 BIAS = """
-* PB and NB from unit diodes at the bias cell's 50 nA
-Ipb pb 0 50n
-Xpb_diode pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-Xpb_decouple vin pb sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
-Inb vin nb 50n
-Xnb_diode nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-Xnb_decouple nb 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+* PB and NB from the bias cell itself, whose current follows its resistor at each corner
+Xbias vin 0 pb nb bias
 """
 
 BOOST = """
@@ -171,29 +168,36 @@ echo "divider_resistance = $&divider_resistance"
 
 # Error amplifier
 
-def run_amplifier(name, boost, e_point):
-    values = simulate(name, f"""
+def amplifier_deck(boost, sense, output):
+    """Return the error amplifier's netlist, loaded by the buffer and the pass device as in the regulator."""
+    return f"""
 Vsupply vin 0 {{vdd}}
 {BIAS}
 * Reference from the bench, FB from the divider on a driven SENSE
 Vref vref_source 0 {{vref}}
 Rref vref_source vref 1k
-Vsense sense 0 dc {{2*vref}} ac 1
+Vsense sense 0 dc {sense} ac 1
 Xdivider sense fb 0 divider
 
 * Output held at its regulated value
-Vout vout_source 0 dc {VOUT} ac 0
+Vout vout_source 0 dc {VOUT} ac 0 {output}
 Rout vout_source vout 1k
 
-* Next stage, the buffer's follower M12 in its own well, fed from VIN
-Xfollower 0 e follower follower sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-Rfollower vin follower 10Meg
+* Next stage, the buffer driving the pass device, with its own boost into a copy of MD
+Xbuffer vin 0 e g pb nb buffer_boost buffer
+Xpass vin g pass_drain pass_device
+Vpass pass_drain 0 {VOUT}
+Xbuffer_boost buffer_boost buffer_boost 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * Boost current of the buffer at this load
-Iboost vin boost {boost:.6g}
+Iboost vin boost dc {boost:.6g} ac 0
 
 Xdut vin 0 vref fb e vout pb nb boost error_amp
+"""
 
+
+def run_amplifier(name, boost, e_point):
+    values = simulate(name, amplifier_deck(boost, "{2*vref}", "") + f"""
 .control
 dc Vsense {2 * VREF - 0.2:.4f} {2 * VREF + 0.2:.4f} 400u
 let e_low = v(e)[0]
@@ -223,20 +227,124 @@ alter vout acmag = 1
 ac dec 40 1 100Meg
 let coupling = mag(v(e) / v(vout))
 wrdata {FOLDER}/{name}_coupling.txt coupling
+
+* Impedance of BOOST, driven by a unit current above its own pole
+alter vout acmag = 0
+alter iboost acmag = 1
+ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+let boost_real = real(v(boost))
+let boost_imag = imag(v(boost))
+echo "boost_real = $&boost_real"
+echo "boost_imag = $&boost_imag"
 .endc
 """)
-    names = ["sense_gain", "amp_pole1", "amp_pole2", "amp_offset", "amp_rest", "amp_floor", "amp_top"]
+    names = ["sense_gain", "amp_pole1", "amp_pole2", "amp_offset", "amp_rest", "amp_floor", "amp_top", "sense_at",
+             "boost_real", "boost_imag"]
     found = dict(zip(names, need(values, *names)))
+    found["boost_capacitance"] = shunt_capacitance(found["boost_real"], found["boost_imag"], PROBE_FREQUENCY)
 
-    # Take the plateau of Cc's path and the corner above it, where M5's transconductance stops it
+    # Fit Cc's band pass, between the first pole and the corner where M5's transconductance stops it
     curve = [[float(word) for word in line.split()] for line in (FOLDER / f"{name}_coupling.txt").read_text().splitlines() if line.strip()]
-    peak = max(range(len(curve)), key=lambda k: curve[k][1])
-    found["amp_coupling"] = curve[peak][1]
-    above = [frequency for frequency, coupling in curve[peak:] if coupling < curve[peak][1] / math.sqrt(2)]
-    if not above:
-        raise RuntimeError(f"no corner above the coupling plateau at {CORNER}")
-    found["amp_coupling_pole"] = above[0]
+    found["amp_coupling"], found["amp_coupling_pole"] = fit_coupling(curve, found["amp_pole1"])
     return found
+
+
+def fit_coupling(curve, pole1):
+    """Fit |E / VOUT| = plateau * f * corner / sqrt((f^2 + pole1^2) (f^2 + corner^2)) for the plateau and the corner.
+
+    The peak alone would read low where the first pole and the corner lie within a decade, as at ff_hot.
+    """
+    if len(curve) < 10 or any(len(row) != 2 or not all(map(math.isfinite, row)) or row[1] <= 0 for row in curve):
+        raise RuntimeError(f"unreadable coupling curve at {CORNER} ({len(curve)} rows)")
+    peak = max(range(len(curve)), key=lambda k: curve[k][1])
+
+    # Take the band from a decade below the peak to where the coupling falls to a tenth of it
+    top = next((k for k in range(peak, len(curve)) if curve[k][1] < curve[peak][1] / 10), None)
+    if top is None:
+        raise RuntimeError(f"the coupling does not fall a decade above its peak at {CORNER}")
+    band = [(frequency, coupling) for frequency, coupling in curve[:top] if frequency > curve[peak][0] / 10]
+    if len(band) < 10:
+        raise RuntimeError(f"only {len(band)} points in the coupling band at {CORNER}")
+
+    # Search the corner on a log grid, with the plateau in closed form
+    best = None
+    for step in range(401):
+        corner = curve[peak][0] * 10 ** (step / 200)
+        shapes = [frequency * corner / math.sqrt((frequency ** 2 + pole1 ** 2) * (frequency ** 2 + corner ** 2)) for frequency, _ in band]
+        offset = sum(math.log(coupling / shape) for (_, coupling), shape in zip(band, shapes)) / len(band)
+        error = sum((math.log(coupling / shape) - offset) ** 2 for (_, coupling), shape in zip(band, shapes))
+        if best is None or error < best[0]:
+            best = (error, math.exp(offset), corner, step in (0, 400))
+    if best[3]:
+        raise RuntimeError(f"the coupling fit ends on the edge of its grid at {CORNER}")
+    return best[1], best[2]
+
+
+def shunt_capacitance(real, imag, frequency):
+    """Return the capacitance of a node from its impedance to a unit AC current."""
+    if not (math.isfinite(real) and math.isfinite(imag)) or real == imag == 0:
+        raise RuntimeError(f"unreadable impedance {real} + j{imag} at {CORNER}")
+    admittance = 1 / complex(real, imag)
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise RuntimeError(f"the node is not capacitive at {frequency:g} Hz at {CORNER} ({admittance:.3g} S)")
+    return capacitance
+
+
+def coupling_swing(fall, slope, corner):
+    """Solve slope = 2 pi corner * swing * (exp(fall / swing) - 1) for the swing of M5.
+
+    fall is the steady drop of FOLD_E while VOUT falls at slope, and corner is Cc's corner gm(M5) / (2 pi Cc).
+    """
+    if not all(math.isfinite(value) for value in (fall, slope, corner)) or slope <= 0 or corner <= 0:
+        raise RuntimeError(f"unreadable ramp of FOLD_E at {CORNER} (fall {fall}, slope {slope}, corner {corner})")
+    if fall <= 0:
+        raise RuntimeError(f"FOLD_E did not fall on the ramp at {CORNER} ({fall * 1e3:.3g} mV)")
+    rate = 2 * math.pi * corner
+    if rate * fall >= slope:
+        raise RuntimeError(f"FOLD_E fell {fall * 1e3:.3g} mV at {CORNER}, as far as a linear M5 would or further")
+
+    # Bisect in the log domain, since the drive falls monotonically with the swing
+    low, high = 1e-5, 1e2
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if rate * middle * math.expm1(fall / middle) > slope:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def run_coupling_ramp(sense, e_point, corner):
+    """Hold E where the loop holds it and ramp VOUT at the slope of the load step, then read FOLD_E's drop."""
+    slope = STEP / OUTPUT_CAPACITANCE
+    start, stop = 5e-6, 15e-6
+    ramp = f"pwl(0 {VOUT} {start:g} {VOUT} {stop:g} {VOUT - slope * (stop - start):.4f})"
+    values = simulate("error_amp_ramp", amplifier_deck(0.0, f"{sense:.6f}", ramp) + f"""
+* E held where the loop holds it, so that Cc's whole current flows through M5
+Vhold e 0 {e_point:.4f}
+
+.control
+tran 10n {stop + 0.5e-6:g} 0 20n
+meas tran fold_before find v(xdut.fold_e) at={start - 0.1e-6:g}
+meas tran fold_late find v(xdut.fold_e) at={stop - 2e-6:g}
+meas tran fold_end find v(xdut.fold_e) at={stop:g}
+.endc
+""")
+    before, late, end = need(values, "fold_before", "fold_late", "fold_end")
+    if abs(late - end) > 0.02 * abs(before - end):
+        raise RuntimeError(f"FOLD_E had not settled on the ramp at {CORNER} ({late:.4f} V and {end:.4f} V)")
+    return coupling_swing(before - end, slope, corner), before - end
+
+
+def diode_swing(voltage_light, current_light, voltage_heavy, current_heavy):
+    """Return the voltage per e-fold of current of an exponential diode through two of its points."""
+    values = (voltage_light, current_light, voltage_heavy, current_heavy)
+    if not all(math.isfinite(value) for value in values) or current_light <= 0 or current_heavy <= 0:
+        raise RuntimeError(f"unreadable diode points at {CORNER} ({values})")
+    if current_heavy <= current_light or voltage_heavy <= voltage_light:
+        raise RuntimeError(f"the diode's voltage does not rise with its current at {CORNER} ({values})")
+    return (voltage_heavy - voltage_light) / math.log(current_heavy / current_light)
 
 
 # Buffer
@@ -276,7 +384,11 @@ Xdut vin 0 e g pb nb boost_out buffer
 * Source and sink limits at light and heavy load
 op
 let source_light = i(Vhold)
+let boost_light = i(Vboost)
+let boost_voltage_light = v(boost)
 echo "source_light = $&source_light"
+echo "boost_light = $&boost_light"
+echo "boost_voltage_light = $&boost_voltage_light"
 alter vhold dc = {g_heavy:.4f}
 op
 let source_heavy = i(Vhold)
@@ -315,14 +427,16 @@ alter vhold dc = {g_heavy:.4f}
 alter vinput dc = {e_heavy:.4f}
 op
 let boost_heavy = i(Vboost)
+let boost_voltage_heavy = v(boost)
 echo "boost_heavy = $&boost_heavy"
+echo "boost_voltage_heavy = $&boost_voltage_heavy"
 ac lin 1 3Meg 3Meg
 let capacitance_heavy = abs(imag(i(Vhold))) / (2 * pi * 3Meg)
 echo "capacitance_heavy = $&capacitance_heavy"
 .endc
 """)
     names = ["source_light", "source_heavy", "sink_light", "sink_heavy", "current_low", "current_high", "capacitance_light",
-             "capacitance_heavy", "boost_heavy"]
+             "capacitance_heavy", "boost_light", "boost_heavy", "boost_voltage_light", "boost_voltage_heavy"]
     found = dict(zip(names, need(values, *names)))
     found["transconductance"] = abs(found["current_high"] - found["current_low"]) / 0.01
 
@@ -342,9 +456,7 @@ def run_overshoot():
 .param g_low={vdd-1.3}
 Vout vout 0 1.8
 Vsupply supply 0 {vdd}
-Ireference supply nb 50n
-Xreference nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-Xdecouple nb 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1
+Xbias supply 0 pb nb bias
 
 * Pass gate rising 0.3 V in 1 us, as on a 20 mA release
 Vgate gate_drive 0 PWL(0 {g_low} 200u {g_low} 201u {g_low+0.3})
@@ -434,6 +546,9 @@ def fit(corner_temp):
     buffer = run_buffer_drive(g_light, g_heavy, e_light, e_heavy, amp["amp_floor"], amp["amp_top"])
     say(f"measuring the error amplifier with the boost of {STEP * 1e3:g} mA")
     heavy = run_amplifier("error_amp_heavy", buffer["boost_heavy"], e_heavy)
+    say("ramping VOUT with E held at no load")
+    cascode_swing, fall = run_coupling_ramp(amp["sense_at"], e_light, amp["amp_coupling_pole"])
+    say(f"FOLD_E fell {fall * 1e3:.1f} mV on the ramp")
     say("measuring the overshoot network")
     overshoot = run_overshoot()
     say("measuring the window comparator and the test load")
@@ -445,6 +560,15 @@ def fit(corner_temp):
     source = max(buffer["source_light"] - source_slope * LIGHT, 1e-12)
     sink = max(buffer["sink_light"] - sink_slope * LIGHT, 1e-12)
     buffer_gain = (g_light - g_heavy) / (e_light - e_heavy)
+
+    # Boost into MD as a straight line in the load, with MD's swing between the no-load and 20 mA points
+    boost_slope = (buffer["boost_heavy"] - buffer["boost_light"]) / (STEP - LIGHT)
+    boost_standing = buffer["boost_light"] - boost_slope * LIGHT
+    if boost_slope <= 0 or boost_standing <= 0:
+        raise RuntimeError(f"the boost is not a rising line in the load at {CORNER} "
+                           f"({buffer['boost_light']:.3g} A and {buffer['boost_heavy']:.3g} A)")
+    boost_swing = diode_swing(buffer["boost_voltage_light"], buffer["boost_light"],
+                              buffer["boost_voltage_heavy"], buffer["boost_heavy"])
     linear = buffer_gain * buffer["source_light"] * (1 - buffer["source_light"] / buffer["sink_light"]) / buffer["transconductance"]
 
     # M17's gate follows a first-order high pass, so undo its decay during the 1 us edge
@@ -456,14 +580,20 @@ def fit(corner_temp):
     return {
         "divider_ratio": divider_ratio,
         "divider_resistance": divider_resistance,
+        "boost_standing": boost_standing,
+        "boost_slope": boost_slope,
+        "boost_swing": boost_swing,
+        "boost_capacitance": (amp["boost_capacitance"] + heavy["boost_capacitance"]) / 2,
         "amp_gain": amp["sense_gain"] / divider_ratio,
         "amp_gain_heavy": heavy["sense_gain"] / divider_ratio,
         "amp_pole1": amp["amp_pole1"],
         "amp_pole1_heavy": heavy["amp_pole1"],
         "amp_pole2": amp["amp_pole2"],
         "amp_coupling": amp["amp_coupling"],
+        "amp_coupling_heavy": heavy["amp_coupling"],
         "amp_coupling_pole": amp["amp_coupling_pole"],
         "amp_coupling_pole_heavy": heavy["amp_coupling_pole"],
+        "amp_coupling_swing": cascode_swing,
         "amp_offset": amp["amp_offset"],
         "amp_offset_heavy": heavy["amp_offset"],
         "amp_rest": amp["amp_rest"],
@@ -511,7 +641,7 @@ def model_step(parameters):
 .model invarail_fitted invarail
 {card}
 Nmodel vin vout vout 0 vref test_en load_en win_ok invarail_fitted
-.save v(vout) v(nmodel.g) v(nmodel.e)
+.save v(vout) v(nmodel#g) v(nmodel#e) v(nmodel#boost)
 {REGULATOR}""", cells=False)
 
 

@@ -4,19 +4,21 @@
 # A unit holds fingers/units fingers of w/fingers each, with shared diffusion.
 array set device {
     MUP    {pfet 2    4   1  1 VIN         PB        G           VIN}
-    M15    {pfet 3    0.5 2  2 VIN         G         G           VIN}
+    M15    {pfet 3    0.5 2  2 VIN         G         M15_DRAIN   VIN}
     M16    {pfet 0.42 2   1  1 VIN         G         BOOST_LIMIT VIN}
     MLIMIT {pfet 10   1   1  1 BOOST_LIMIT PB        BOOST       VIN}
     ML1    {pfet 1    4   1  1 VIN         PB        LOW_BIAS    VIN}
-    M12    {pfet 10   1   1  1 G           E         X           G}
-    ML5    {pfet 60   0.5 6  1 LOW_SOURCE  E         LOW_GATE    LOW_SOURCE}
+    MX     {pfet 1    0.5 1  1 M15_DRAIN   GND       G           M15_DRAIN}
+    M12    {pfet 20   0.7 2  1 G           E         X           G}
+    ML5    {pfet 30   0.5 3  1 LOW_SOURCE  E         LOW_GATE    LOW_SOURCE}
     M13    {nfet 1    1   1  1 GND         X         X           GND}
     M14    {nfet 8    1   8  8 GND         X         G           GND}
-    ML2    {nfet 1    4   1  1 LOW_STACK   LOW_BIAS  LOW_BIAS    GND}
-    ML3    {nfet 1    4   1  1 GND         LOW_STACK LOW_STACK   GND}
+    ML2    {nfet 1.5  4   1  1 LOW_STACK   LOW_BIAS  LOW_BIAS    GND}
+    ML3    {nfet 1.5  4   1  1 GND         LOW_STACK LOW_STACK   GND}
     ML4    {nfet 200  0.5 20 2 LOW_SOURCE  LOW_BIAS  VIN         GND}
-    ML8    {nfet 1    1   1  1 GND         LOW_GATE  LOW_GATE    GND}
-    ML9    {nfet 60   1   6  2 GND         LOW_GATE  G           GND}
+    MLS    {nfet 1    8   1  1 GND         NB        LOW_SOURCE  GND}
+    ML8    {nfet 0.5  1   1  1 GND         LOW_GATE  LOW_GATE    GND}
+    ML9    {nfet 30   0.5 3  3 GND         LOW_GATE  G           GND}
 }
 
 # Dummies: the device whose finger they copy, every terminal on its body
@@ -28,18 +30,23 @@ array set dummy {
 }
 
 # Rows from the bottom, units from left to right
-# A braced pair is interdigitated, with the device of fewer units in the middle.
+# A braced pair is interdigitated, the device of fewer units after the first
+# half of the other's. MLS stands first in its row, so that NB stays short from
+# the outermost trunk. MX sits in its own well just left of the VIN well, whose
+# order is reversed so that M15 is near it and M15_DRAIN stays short.
 set rows {
     sink   {DUMMY_M14 {M13 M14} DUMMY_M14 ML2 ML3}
-    low    {DUMMY_ML9 {ML8 ML9} DUMMY_ML9 ML4}
-    pullup {M12 ML5 DUMMY_MUP MUP {M15 M16} MLIMIT DUMMY_MLIMIT ML1}
+    low    {MLS DUMMY_ML9 {ML8 ML9} DUMMY_ML9 ML4}
+    pullup {M12 ML5 MX DUMMY_MLIMIT MLIMIT {M15 M16} MUP DUMMY_MUP ML1}
 }
 
 # Tracks from the bottom of each channel, and trunks on metal 4 from the inside out
 # E, G and PB never run beside one another or beside the inner nets. PB sets
 # the amplifier's tail too, and 7.6 fF from E to PB cost the loop 2 degrees at
 # ss_cold and 5 mA. Every channel carries a GND track under G as a shield.
-set track_order {E VIN LOW_GATE LOW_STACK X LOW_BIAS PB BOOST_LIMIT BOOST LOW_SOURCE GND G}
+# PB runs between VIN and BOOST, and NB lowest, under VIN. M15_DRAIN stays in
+# the PMOS channel, so it needs no trunk.
+set track_order {NB E VIN PB BOOST LOW_GATE LOW_STACK X LOW_BIAS BOOST_LIMIT M15_DRAIN LOW_SOURCE GND G}
 set trunk_order {G GND X LOW_BIAS LOW_SOURCE LOW_GATE VIN E BOOST PB NB}
 set port_nets {VIN GND E G PB NB BOOST}
 
@@ -364,7 +371,7 @@ foreach net $port_nets {
 }
 
 # Label the inner nets for probes
-foreach net {X BOOST_LIMIT LOW_BIAS LOW_STACK LOW_SOURCE LOW_GATE} {
+foreach net {X BOOST_LIMIT M15_DRAIN LOW_BIAS LOW_STACK LOW_SOURCE LOW_GATE} {
     set row [lindex $channels_of($net) 0]
     label_net $net metal3 [lindex $span($row,$net) 1] $track($row,$net)
 }

@@ -12,8 +12,8 @@ array set unit {
     MS5  {pfet 8    2  VIN        BOOST_TAIL TAIL}
     MT   {pfet 1    4  VIN        PB         TAIL}
     MB1  {pfet 1    4  VIN        PB         CASCODE}
-    MK1  {pfet 4    1  VIN        CLAMP_HIGH CLAMP_HIGH}
-    MK2  {pfet 4    1  CLAMP_HIGH CLAMP      CLAMP}
+    MK1  {pfet 16   1  VIN        CLAMP_HIGH CLAMP_HIGH}
+    MK2  {pfet 16   1  CLAMP_HIGH CLAMP      CLAMP}
     MK4  {pfet 1    4  E          CLAMP      GND}
     DN   {nfet 6    16 GND        GND        GND}
     M3   {nfet 6    16 GND        NB         FOLD_E}
@@ -22,10 +22,10 @@ array set unit {
     MS2  {nfet 12   4  GND        BOOST      FOLD_D}
     MS3  {nfet 12   4  GND        BOOST      BOOST_TAIL}
     MD   {nfet 2    4  GND        BOOST      BOOST}
-    M5   {nfet 2    1  FOLD_E     CASCODE    E}
-    M6   {nfet 2    1  FOLD_D     CASCODE    MIRROR}
+    M5   {nfet 3    1  FOLD_E     CASCODE    E}
+    M6   {nfet 3    1  FOLD_D     CASCODE    MIRROR}
     MB2  {nfet 0.42 20 GND        CASCODE    CASCODE}
-    MK3  {nfet 1    4  GND        NB         CLAMP}
+    MK3  {nfet 1    8  GND        NB         CLAMP}
 }
 
 # Routing channels: top track, then the nets from top to bottom
@@ -43,7 +43,7 @@ set unit_gap 1.0
 set rows {
     fold  {11.66  fold  DN M3 M4 M4 M3 DN}
     boost {34.68  boost MS3 MS1 MS2 MS2 MS1 MS1 MS2 MS2 MS1 MS3 MD M5 M6 M6 M5 MB2 MK3}
-    pmos  {70.445 pmos  DP M1 M2 M2 M1 M1 M2 M2 M1 DP M7 M8 M8 M7 MS4 MS5 MT MB1 MK1
+    pmos  {70.445 pmos  DP M1 M2 M2 M1 M1 M2 M2 M1 DP M7 M8 M8 M7 MS4 MS5 MT MT MB1 MK1
                         8.9 MK2 8.9 MK4}
 }
 
@@ -55,11 +55,18 @@ array set trunk {
 }
 set port_nets {VREF FB PB VIN NB GND BOOST VOUT}
 
-# MIM capacitors: origin, unit side and array
+# MIM arrays: centre height, unit side, columns, rows, the nets of the top and
+# bottom plates, and the side of the top plates' bar
+# Cc's five units sit in two arrays that share the VOUT bar between them.
 set cap_x 70.0
-set cc {130.55 29.89 3 3}
-set cb {212.395 28.48 3 2}
-set ce {132.0 88.5 18}
+set mim {
+    CC_LOW  {101.06  29.89 3 1 VOUT  FOLD_E above}
+    CC_HIGH {135.08  29.89 2 1 VOUT  FOLD_E below}
+    CB      {185.435 28.48 3 2 BOOST GND    above}
+}
+
+# CE: origin and unit side
+set ce {130.0 101.06 12}
 
 # Guard-ring clearance to the devices, from the ring's contact centre
 set ring_clearance 2.2
@@ -222,35 +229,57 @@ foreach {names net} [list $vin_units VIN MK2_1 CLAMP_HIGH MK4_1 E] {
     drop pmos $net [expr {$x1 + 1.0}] $y1
 }
 
-# Place CC and CB as arrays above the rows, CE beside CC
-lassign $cc cc_y cc_side cc_nx cc_ny
-lassign $cb cb_y cb_side cb_nx cb_ny
+# Place the MIM arrays above the rows, CE beside the lower Cc array
+foreach {name spec} $mim {
+    lassign $spec y side nx ny
+    place $name cap_mim_m3_1 $cap_x $y w $side l $side nx $nx ny $ny
+}
 lassign $ce ce_x ce_y ce_side
-place CC cap_mim_m3_1 $cap_x $cc_y w $cc_side l $cc_side nx $cc_nx ny $cc_ny
-place CB cap_mim_m3_1 $cap_x $cb_y w $cb_side l $cb_side nx $cb_nx ny $cb_ny
 place CE cap_mim_m3_1 $ce_x $ce_y w $ce_side l $ce_side
 
 # Join each array's plates on metal 4 bars that run left to their trunks
 # In an array the top plates of a column meet on a stub 0.73 um left of the
 # column centre, and the bottom plates on a strip 0.67 um right of the plates.
-# Both reach 0.8 um past the outer plates, so each bar sits 1.265 um further out.
+# With two rows or more both reach 0.8 um past the outer plates at either end,
+# and each bar sits 1.265 um further out. A single row has no such stubs, so
+# the stubs drawn here start 0.5 um inside the outer plates.
+# A net's second bar at another height would cross the trunks of the nets
+# between, so it joins the net's first bar on the right instead.
 set bar_offset 1.265
-foreach {y side nx ny top_net bottom_net} [list $cc_y $cc_side $cc_nx $cc_ny VOUT FOLD_E \
-                                                $cb_y $cb_side $cb_nx $cb_ny BOOST GND] {
+foreach {name spec} $mim {
+    lassign $spec y side nx ny top_net bottom_net top_side
     set pitch_x [expr {$side + 3.06}]
     set reach_y [expr {($ny - 1) / 2.0 * ($side + 1.6) + $side / 2.0 + 0.8}]
     set bar_y [expr {$reach_y + $bar_offset}]
-    foreach net [list $top_net $bottom_net] sign {1 -1} offset [list -0.73 [expr {$side / 2.0 + 0.67}]] {
+    set stub_y [expr {$reach_y - 1.3}]
+    set top_sign [expr {$top_side eq "above" ? 1 : -1}]
+    foreach net [list $top_net $bottom_net] sign [list $top_sign [expr {-$top_sign}]] \
+            offset [list -0.73 [expr {$side / 2.0 + 0.67}]] {
         set level [expr {$y + $sign * $bar_y}]
-        set right 0
+
+        # Draw the stubs from the plates to the bar
+        set left ""
         for {set column 0} {$column < $nx} {incr column} {
             set x [expr {$cap_x + ($column - ($nx - 1) / 2.0) * $pitch_x + $offset}]
-            rect metal4 [expr {$x - 0.26}] [expr {min($level, $y + $sign * ($reach_y - 0.2))}] \
-                        [expr {$x + 0.26}] [expr {max($level, $y + $sign * ($reach_y - 0.2))}]
+            rect metal4 [expr {$x - 0.26}] [expr {min($level, $y + $sign * $stub_y)}] \
+                        [expr {$x + 0.26}] [expr {max($level, $y + $sign * $stub_y)}]
+            if {$left eq ""} {set left [expr {$x - 0.26}]}
             set right [expr {$x + 0.26}]
         }
-        rect metal4 [expr {$trunk($net) - 0.3}] [expr {$level - 0.3}] $right [expr {$level + 0.3}]
-        lappend trunk_ends($net) $level
+
+        # Run the bar to the trunk, or join it to the net's first bar
+        if {[info exists bar($net)] && [lindex $bar($net) 0] != $level} {
+            lassign $bar($net) first_level first_right
+            set link [expr {max($right, $first_right)}]
+            rect metal4 $left [expr {$level - 0.3}] $link [expr {$level + 0.3}]
+            rect metal4 [expr {$first_right - 0.52}] [expr {$first_level - 0.3}] $link [expr {$first_level + 0.3}]
+            rect metal4 [expr {$link - 0.52}] [expr {min($level, $first_level) - 0.3}] \
+                        $link [expr {max($level, $first_level) + 0.3}]
+        } else {
+            rect metal4 [expr {$trunk($net) - 0.3}] [expr {$level - 0.3}] $right [expr {$level + 0.3}]
+            lappend trunk_ends($net) $level
+            if {![info exists bar($net)]} {set bar($net) [list $level $right]}
+        }
     }
 }
 

@@ -6,65 +6,73 @@
 module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     inout VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK;
     electrical VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK;
-    electrical fb, coupled, e, drive, g, kick, hold;
+    electrical fb, coupled, e, boost, drive, g, kick, hold;
 
     // The defaults are the fit at tt (3.3 V, 27 C). The model bench writes its own card at each corner.
 
     // Divider
     parameter real divider_ratio = 0.5 from (0:1);
-    parameter real divider_resistance = 6.847e+08 from (0:inf);
+    parameter real divider_resistance = 6.84652e+08 from (0:inf);
+
+    // Boost, the buffer's copy of the load charging CB against the diode MD
+    parameter real load_reference = 20e-3 from (0:inf);
+    parameter real boost_standing = 6.26731e-12 from (0:inf);
+    parameter real boost_slope = 8.65044e-06 from (0:inf);
+    parameter real boost_swing = 0.0554498 from (0:inf);
+    parameter real boost_capacitance = 1.08982e-11 from (0:inf);
 
     // Error amplifier, FB to E, at no load and with the boost of the reference load
-    parameter real load_reference = 20e-3 from (0:inf);
-    parameter real amp_gain = 60.33 from (0:inf);
-    parameter real amp_gain_heavy = 171.8 from (0:inf);
-    parameter real amp_pole1 = 2029 from (0:inf);
-    parameter real amp_pole1_heavy = 2.218e+04 from (0:inf);
-    parameter real amp_pole2 = 5.257e+05 from (0:inf);
-    parameter real amp_coupling = 19.65 from [0:inf);
-    parameter real amp_coupling_pole = 4.467e+04 from (0:inf);
-    parameter real amp_coupling_pole_heavy = 4.467e+05 from (0:inf);
-    parameter real amp_offset = -0.00441;
-    parameter real amp_offset_heavy = -0.00536;
-    parameter real amp_rest = 2.007;
-    parameter real amp_rest_heavy = 0.9427;
-    parameter real amp_floor = 0.09418;
-    parameter real amp_headroom = 0.8047;
+    parameter real amp_gain = 61.1852 from (0:inf);
+    parameter real amp_gain_heavy = 225.843 from (0:inf);
+    parameter real amp_pole1 = 4135.54 from (0:inf);
+    parameter real amp_pole1_heavy = 40152.9 from (0:inf);
+    parameter real amp_pole2 = 565637 from (0:inf);
+    parameter real amp_coupling = 22.9252 from [0:inf);
+    parameter real amp_coupling_heavy = 19.5767 from [0:inf);
+    parameter real amp_coupling_pole = 70794.6 from (0:inf);
+    parameter real amp_coupling_pole_heavy = 1.09648e+06 from (0:inf);
+    parameter real amp_coupling_swing = 0.0373288 from (0:inf);
+    parameter real amp_offset = -0.00261;
+    parameter real amp_offset_heavy = -0.00396;
+    parameter real amp_rest = 2.11553;
+    parameter real amp_rest_heavy = 1.04855;
+    parameter real amp_floor = 0.0921013;
+    parameter real amp_headroom = 0.66287;
 
     // Buffer, E to G
-    parameter real buffer_input = 2.008;
-    parameter real buffer_rest = 2.77;
-    parameter real buffer_gain = 0.6974 from (0:inf);
-    parameter real buffer_floor = 0.555;
-    parameter real buffer_source = 5.228e-08 from (0:inf);
-    parameter real buffer_source_slope = 0.00112 from [0:inf);
-    parameter real buffer_sink = 0.001382 from (0:inf);
+    parameter real buffer_input = 2.11538;
+    parameter real buffer_rest = 2.76969;
+    parameter real buffer_gain = 0.696 from (0:inf);
+    parameter real buffer_floor = 0.0618704;
+    parameter real buffer_source = 5.20294e-08 from (0:inf);
+    parameter real buffer_source_slope = 0.00105262 from [0:inf);
+    parameter real buffer_sink = 0.00169648 from (0:inf);
     parameter real buffer_sink_slope = 0 from [0:inf);
-    parameter real buffer_linear = 0.0329 from (0:inf);
-    parameter real buffer_pole = 2.239e+05 from (0:inf);
-    parameter real gate_capacitance = 2.918e-12 from (0:inf);
+    parameter real buffer_linear = 0.0329285 from (0:inf);
+    parameter real buffer_pole = 446684 from (0:inf);
+    parameter real gate_capacitance = 3.04343e-12 from (0:inf);
 
     // Pass device, EKV-like PMOS with its width in the specific current
-    parameter real pass_specific = 0.001556 from (0:inf);
+    parameter real pass_specific = 0.0015558 from (0:inf);
     parameter real pass_threshold = 0.944;
-    parameter real pass_slope = 1.788 from (0:inf);
+    parameter real pass_slope = 1.7875 from (0:inf);
 
     // Overshoot discharge through M17
-    parameter real m17_standing = 1.969e-07 from (0:inf);
-    parameter real m17_swing = 0.09675 from (0:inf);
-    parameter real m17_coupling = 0.923 from [0:1];
-    parameter real m17_recovery = 8.009e-06 from (0:inf);
+    parameter real m17_standing = 1.91677e-07 from (0:inf);
+    parameter real m17_swing = 0.0964783 from (0:inf);
+    parameter real m17_coupling = 0.933532 from [0:1];
+    parameter real m17_recovery = 7.624e-06 from (0:inf);
 
     // Window comparator and test load
     parameter real window_tap = 0.5 from (0:1);
-    parameter real window_low = 0.9717 from (0:1);
-    parameter real window_high = 1.028 from (1:inf);
+    parameter real window_low = 0.971673 from (0:1);
+    parameter real window_high = 1.02812 from (1:inf);
     parameter real window_sharpness = 1e-3 from (0:inf);
     parameter real window_track = 1e-6 from (0:inf);
     parameter real window_droop = 1.0 from (0:inf);
     parameter real window_output_resistance = 1e3 from (0:inf);
-    parameter real test_bleed = 0.001003 from [0:inf);
-    parameter real test_load = 0.009903 from [0:inf);
+    parameter real test_bleed = 0.00100291 from [0:inf);
+    parameter real test_load = 0.00990324 from [0:inf);
     parameter real logic_threshold = 0.9;
     parameter real logic_width = 0.05 from (0:inf);
 
@@ -74,7 +82,7 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     real vin, vout, thermal, target, ceiling, e_clamped, g_target;
     real x, pull_static, pull_down, pass_current, source_current, sink_current, buffer_current;
     real pinch, forward, reverse, m17_current, test_on, load_on, held, inside;
-    real alive, share, gain, pole1, coupling_pole, offset, rest;
+    real coupling_drive, alive, share, boosted, bandwidth, place, coupling, gain, pole1, coupling_pole, offset, rest, boost_full, boost_feed, boost_current;
 
     // Smooth maximum and minimum
     analog function real smooth_max;
@@ -120,31 +128,50 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
         pass_current = pass_specific * (forward - reverse);
         I(VIN, VOUT) <+ pass_current;
 
+        // Charge CB with the buffer's copy of the load, against MD's exponential current.
+        // The equation is scaled by the boost at the reference load, since the standing boost is picoamperes.
+        boost_full = boost_slope * load_reference;
+        boost_feed = boost_standing + boost_slope * smooth_max(pass_current, 0.0, 1e-9);
+        boost_current = boost_standing * limexp(V(boost, GND) / boost_swing);
+        I(boost, GND) <+ ddt(V(boost, GND)) * boost_capacitance / boost_full + (boost_current - boost_feed) / boost_full;
+
         // Amplifier figures between no load and the reference load, each taken where the loop holds E.
-        // The boost raises M5's current in step with the load, so poles move linearly and the gain inversely.
-        share = smooth_min(smooth_max(pass_current, 0.0, 1e-9) / load_reference, 1.25, 0.05);
+        // The static figures follow the load, since E's place in the output range sets them.
+        share = smooth_min(smooth_max(pass_current, 0.0, 1e-9) / load_reference, 1.0, 0.05);
         gain = 1.0 / (1.0 / amp_gain + share * (1.0 / amp_gain_heavy - 1.0 / amp_gain));
-        pole1 = amp_pole1 + share * (amp_pole1_heavy - amp_pole1);
-        coupling_pole = amp_coupling_pole + share * (amp_coupling_pole_heavy - amp_coupling_pole);
         offset = amp_offset + share * (amp_offset_heavy - amp_offset);
         rest = amp_rest + share * (amp_rest_heavy - amp_rest);
+
+        // Move the bandwidth and Cc's corner with MD's current, since the boost sets the currents of M1 and M5
+        boosted = smooth_min(smooth_max(boost_current - boost_standing, 0.0, 1e-3 * boost_full) / boost_full, 1.25, 0.05);
+        bandwidth = amp_gain * amp_pole1 + boosted * (amp_gain_heavy * amp_pole1_heavy - amp_gain * amp_pole1);
+        pole1 = bandwidth / gain;
+        coupling_pole = amp_coupling_pole + boosted * (amp_coupling_pole_heavy - amp_coupling_pole);
 
         // Amplifier target within its output range
         ceiling = smooth_max(vin - amp_headroom, amp_floor + 0.1, 0.02);
         target = rest + gain * (V(fb, GND) - V(VREF, GND) - offset);
         target = smooth_min(smooth_max(target, amp_floor, 0.02), ceiling, 0.02);
-        e_clamped = smooth_min(smooth_max(V(e, GND), amp_floor, 0.02), ceiling, 0.02);
+        // Keep the clamp's corners narrow, since the pull term below would otherwise shift E near the ceiling, as at ff_hot
+        e_clamped = smooth_min(smooth_max(V(e, GND), amp_floor, 0.002), ceiling, 0.002);
+
+        // Lower Cc's plateau as E falls, since ML5's gate adds to E's capacitance once it turns on
+        place = (amp_rest - e_clamped) / (amp_rest - amp_rest_heavy);
+        place = smooth_min(smooth_max(place, 0.0, 0.05), 1.0, 0.05);
+        coupling = amp_coupling + place * (amp_coupling_heavy - amp_coupling);
 
         // Couple VOUT into E through Cc, whose current M5 passes only up to its own corner.
+        // M5's current grows exponentially as FOLD_E falls.
         // Keep every ddt() with a constant factor, since OpenVAF's implicit equations for a varying one stall the transient.
+        coupling_drive = amp_coupling_swing * (1.0 - limexp((V(coupled, GND) - vout) / amp_coupling_swing));
         I(coupled, GND) <+ ddt(V(coupled, GND)) / (`M_TWO_PI * amp_coupling_pole)
-            + (V(coupled, GND) - vout) * coupling_pole / amp_coupling_pole;
+            - coupling_drive * coupling_pole / amp_coupling_pole;
 
         // Settle E through the first pole.
         // The second term pulls E back quickly once Cc drives it past its range.
         I(e, GND) <+ ddt(V(e, GND)) / (`M_TWO_PI * amp_pole1)
             + (V(e, GND) - target + 100.0 * (V(e, GND) - e_clamped)) * pole1 / amp_pole1
-            - amp_coupling * (vout - V(coupled, GND)) * coupling_pole / amp_pole1;
+            - coupling * coupling_drive * coupling_pole / amp_pole1;
 
         // Buffer's static map from E to G, and its source and sink limits, which follow the load
         g_target = buffer_rest + buffer_gain * (e_clamped - buffer_input);

@@ -483,6 +483,47 @@ ran the project's bench decks in ngspice with the corner's kit header as
 in place of the drawn cells. Those trial netlists and runs are not in the
 repository, so their figures are design figures, not sign-off figures.
 
+### Operating points before and after
+
+The tables give G, E and the currents that pull on G at ss_cold (ss, 0 C,
+2.1 V, high passives), from `signoff sim bench/design.toml operating_point
+--corner ss_cold --schematic`. The bench steps the load through one
+transient and reads each level after 8 ms. The follower's current is M12's
+plus its shunt M14's, and the share is its part of the pull-down on G
+against the low-side path ML9. The circuit before is that of b8160be, with
+the same bench copied into a scratch checkout of it, and the circuit after
+is this round's, with MK3 at 1/8.
+
+| Before | G | E | M12 | M14 | ML9 | M15 | Follower share |
+|---|---|---|---|---|---|---|---|
+| 0 | 1.401 V | 0.794 V | 0.006 nA | 0.071 nA | 40.1 nA | 0.91 nA | 0.19 % |
+| 1 uA | 1.325 V | 0.784 V | 0.001 nA | 0.021 nA | 45.1 nA | 5.7 nA | 0.05 % |
+| 30 uA | 1.181 V | 0.679 V | 0.000 nA | 0.012 nA | 177 nA | 137 nA | 0.007 % |
+| 1 mA | 1.003 V | 0.462 V | 0.001 nA | 0.016 nA | 2.87 uA | 2.83 uA | 0.0006 % |
+| 20 mA | 0.627 V | 0.256 V | 0.000 nA | 0.003 nA | 31.2 uA | 31.2 uA | 0 % |
+
+| After | G | E | M12 | M14 | ML9 | M15 | Follower share |
+|---|---|---|---|---|---|---|---|
+| 0 | 1.402 V | 0.650 V | 1.40 nA | 14.1 nA | 24.6 nA | 0.90 nA | 38.6 % |
+| 1 uA | 1.325 V | 0.628 V | 0.37 nA | 3.79 nA | 40.9 nA | 5.7 nA | 9.2 % |
+| 30 uA | 1.181 V | 0.564 V | 0.05 nA | 0.54 nA | 175 nA | 136 nA | 0.34 % |
+| 1 mA | 1.003 V | 0.426 V | 0.02 nA | 0.19 nA | 2.66 uA | 2.62 uA | 0.008 % |
+| 20 mA | 0.625 V | 0.251 V | 0.000 nA | 0.004 nA | 22.7 uA | 22.7 uA | 0 % |
+
+Before the rework the low-side path set G at every load at ss_cold. After
+it, the follower carries 39 % of the pull-down at no load and 9 % at 1 uA,
+and the path sets G from a few microamperes up. At 20 mA M15 carries
+22.7 uA instead of 31.2 uA, because MX holds its drain near the pass
+device's, and E sits 5 mV lower. At tt and ff_hot the follower carries more
+than 97 % of the pull-down at every load, before as after. At ff, 70 C and
+2.1 V with low passives (ff_hot_low, same bench) it carries 98.5 % at no
+load and 94 % at 1 uA, but only 35 % at 30 uA and 1.2 % at 1 mA, where E
+sits near 0.74 V and ML5 already conducts from LOW_SOURCE at about 1.1 V.
+So the follower sets G at light load at tt and ff_hot, up to about 1 uA at
+ff_hot_low, and only in part at ss_cold. From 30 uA at ff_hot_low the path
+takes G where the follower could still hold it, which the plan does not
+intend. Both cases stay in the pending list as `buffer_low_side_path`.
+
 ### LOW_SOURCE drooped with the path's current
 
 With ML4 alone holding LOW_SOURCE, the node fell as ML5's current rose,
