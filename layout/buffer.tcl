@@ -13,6 +13,7 @@ array set device {
     ML5    {pfet 30   0.5 3  1 LOW_SOURCE  E         LOW_GATE    LOW_SOURCE}
     M13    {nfet 1    1   1  1 GND         X         X           GND}
     M14    {nfet 8    1   8  8 GND         X         G           GND}
+    MCX    {nfet 8    4   1  1 GND         X         GND         GND}
     ML2    {nfet 1.5  4   1  1 LOW_STACK   LOW_BIAS  LOW_BIAS    GND}
     ML3    {nfet 1.5  4   1  1 GND         LOW_STACK LOW_STACK   GND}
     ML4    {nfet 200  0.5 20 2 LOW_SOURCE  LOW_BIAS  VIN         GND}
@@ -35,7 +36,7 @@ array set dummy {
 # the outermost trunk. MX sits in its own well just left of the VIN well, whose
 # order is reversed so that M15 is near it and M15_DRAIN stays short.
 set rows {
-    sink   {DUMMY_M14 {M13 M14} DUMMY_M14 ML2 ML3}
+    sink   {DUMMY_M14 {M13 M14} DUMMY_M14 MCX ML2 ML3}
     low    {MLS DUMMY_ML9 {ML8 ML9} DUMMY_ML9 ML4}
     pullup {M12 ML5 MX DUMMY_MLIMIT MLIMIT {M15 M16} MUP DUMMY_MUP ML1}
 }

@@ -10,7 +10,7 @@ array set unit {
     M8   {pfet 12   8  VIN        MIRROR     E}
     MS4  {pfet 8    2  VIN        BOOST_TAIL BOOST_TAIL}
     MS5  {pfet 8    2  VIN        BOOST_TAIL TAIL}
-    MT   {pfet 1    4  VIN        PB         TAIL}
+    MT   {pfet 1    5  VIN        PB         TAIL}
     MB1  {pfet 1    4  VIN        PB         CASCODE}
     MK1  {pfet 16   1  VIN        CLAMP_HIGH CLAMP_HIGH}
     MK2  {pfet 16   1  CLAMP_HIGH CLAMP      CLAMP}
@@ -29,11 +29,14 @@ array set unit {
 }
 
 # Routing channels: top track, then the nets from top to bottom
+# E runs last, beside GND, and neither E nor MIRROR runs beside CASCODE, whose
+# 50 nA diode leaves it at high impedance. 6 fF from E and 13 fF from MIRROR
+# into CASCODE cost the loop 14 degrees at tt and 20 mA through M5 and M6.
 set track_pitch 1.2
 array set channel {
     fold  {4.6   NB FOLD_E FOLD_D GND}
-    boost {27.32 BOOST FOLD_E FOLD_D BOOST_TAIL GND E MIRROR CASCODE CLAMP NB}
-    pmos  {60.34 VIN TAIL VREF FB PB FOLD_E FOLD_D MIRROR E CASCODE BOOST_TAIL CLAMP_HIGH CLAMP GND}
+    boost {27.32 BOOST FOLD_E FOLD_D MIRROR BOOST_TAIL CASCODE CLAMP NB GND E}
+    pmos  {60.34 VIN TAIL VREF FB PB FOLD_E FOLD_D MIRROR BOOST_TAIL CASCODE CLAMP_HIGH CLAMP GND E}
 }
 
 # Rows: centre height, channel, then the units from left to right
@@ -50,7 +53,7 @@ set rows {
 # Vertical trunks on metal 4, left of the rings, and E beside its cascode
 array set trunk {
     FOLD_E 19.4  VOUT 18.2  GND 17.0  BOOST 15.8  FOLD_D 14.6  BOOST_TAIL 13.4
-    MIRROR 12.2  CASCODE 11.0  CLAMP 9.8  NB 8.6  VIN 7.4  PB 6.2  FB 5.0  VREF 3.8
+    MIRROR 12.2  VIN 11.0  CLAMP 9.8  NB 8.6  CASCODE 7.4  PB 6.2  FB 5.0  VREF 3.8
     E 84.0
 }
 set port_nets {VREF FB PB VIN NB GND BOOST VOUT}

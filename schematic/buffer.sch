@@ -156,3 +156,12 @@ C {lab_pin.sym} 1240 120 0 0 {name=l62 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1280 150 0 1 {name=l63 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 120 0 1 {name=l64 sig_type=std_logic lab=GND}
 T {25 nA keeps ML4 on, so LOW_SOURCE cannot float up to G} 1200 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 120 0 0 {name=MCX W=8 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1600 90 0 1 {name=l164 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1560 120 0 0 {name=l165 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1600 150 0 1 {name=l166 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1600 120 0 1 {name=l167 sig_type=std_logic lab=GND}
+T {gate capacitor on X, holds down the coupling from G through M12's own wiring, which the 8x mirror would return to G} 1520 170 0 0 0.15 0.15 {}

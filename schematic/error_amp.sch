@@ -14,7 +14,7 @@ C {iopin.sym} 20 -410 0 0 {name=p6 lab=VOUT}
 C {iopin.sym} 20 -380 0 0 {name=p7 lab=PB}
 C {iopin.sym} 20 -350 0 0 {name=p8 lab=NB}
 C {iopin.sym} 20 -320 0 0 {name=p9 lab=BOOST}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -400 0 0 {name=MT W=2 L=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -400 0 0 {name=MT W=2 L=5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 320 -430 0 1 {name=l1 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 280 -400 0 0 {name=l2 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 320 -370 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 -400 0 1 {name=l4 sig_type=std_logic lab=VIN}
-T {two PB units, 100 nA idle tail, which halves the offset of the fold sinks and mirror at the input} 240 -350 0 0 0.15 0.15 {}
+T {two PB fingers at L 5, about 75 nA idle tail, which cuts the offset of the fold sinks and mirror at the input} 240 -350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -400 0 0 {name=M1 W=40 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

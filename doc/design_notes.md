@@ -595,6 +595,67 @@ margin of the boost's own loop. A faster tail boost and a cascode bias that
 tracked FOLD_E (MS6) both made the dip deeper. The dip stays, and the README
 lists it against its target.
 
+### Input offset of the drawn amplifier
+
+With the amplifier drawn again, one of the 30 extracted mismatch samples of
+`signoff/error_amp.toml` read -38.7 mV against the `input_offset` row's
+36 mV. The schematic gave -15.0 mV without mismatch and a spread of 8.5 mV
+over 30 samples, as before the rework, so the new extraction had only drawn
+a different set of samples. The spread comes from the fold sinks M3 and M4
+and the mirror M7 and M8, because the folds carried 7.5 times the current of
+each input device (183 nA against 24 nA at tt), and from the finite gain,
+since E's natural rest lies near the mirror's diode voltage, about 0.9 V
+above the middle of its swing where the row is read. Scaled copies of the
+mismatch decks, 30 samples at tt on the schematic, gave these figures.
+
+| Change | Mean | Spread | Worst | Cost |
+|---|---|---|---|---|
+| None | -13.3 mV | 8.5 mV | -34.5 mV | |
+| M1, M2 with 16 times the area | -13.9 mV | 8.6 mV | -34.1 mV | none seen |
+| M3, M4 at 15/20 | -13.5 mV | 7.9 mV | -32.6 mV | none seen |
+| M7, M8 at 24/16 | -10.3 mV | 7.3 mV | -29.3 mV | 30.6 deg at ff_hot_low |
+| M3, M4 at 15/20 and M7, M8 at 48/16 | -13.7 mV | 6.4 mV | -31.3 mV | 17.3 deg at ff_hot_low |
+| Tail MT of two PB units, 100 nA | -5.9 mV | 4.8 mV | -17.6 mV | 46.5 deg at ff_hot |
+
+The mirror's pole cannot take more gate area. Doubling the tail doubles the
+input devices' transconductance, halves the fold currents' share at the
+input and raises the gain at tt from 35.7 dB to about 43 dB. The fold sinks keep
+their current, so the supply current is unchanged. The lowest margin at
+ff_hot fell from 53.5 to about 47 degrees on the schematic, at 30 to 100 uA,
+as the review of the plan predicted for a higher gain. MT is now two units,
+and `signoff/error_amp.toml` reads -14.7 to 0.5 mV over its 30 extracted
+samples.
+
+### Margin of the loop under mismatch at ss_cold
+
+The review of this round asked for the loop under mismatch. Ten fixed-seed
+samples of `signoff sim bench/design.toml loop --corner ss_cold --schematic
+--samples 10` gave lowest margins of 12.6, 33.2 and -34.7 degrees in
+samples 8, 9 and 10, all on the break at SENSE between 3 and 100 uA, while
+the break at E kept 70 degrees or more. The circuit of b8160be gave 16.3,
+26.2 and 18.8 degrees for the same samples, so the fault predates this
+round. Only a path that the break at E opens can do this, and that is the
+boost, from M16 through BOOST into the fold sinks MS1 and MS2. Their
+mismatch turns the load-proportional boost into a differential current into
+E, a second feedback path from G to E whose sign depends on the sample.
+Scaled copies of sample 10 confirmed it. MS1, MS2, MS3 and MD with 16 times
+the area gave 42 degrees, the input pair, the fold sinks or the low-side
+mirror scaled alike did not help, and a larger ML8 and ML9 made the nominal
+loop worse.
+
+| Sample at ss_cold | Before the rework | This round, one tail unit | Two tail units | Two tail units, boost mirror with 4 times the area |
+|---|---|---|---|---|
+| 8 | 16.3 deg | 12.6 deg | 51 deg | not run |
+| 9 | 26.2 deg | 33.2 deg | 47 deg | 45 deg |
+| 10 | 18.8 deg | -34.7 deg | 23 deg | 46 deg |
+
+The doubled tail divides the boost's differential current by twice the
+transconductance and lifts samples 8 and 9 above 45 degrees. A boost mirror
+with four times the area lifted sample 10 to 46 degrees, but cost 1.3 to
+2.6 degrees of the nominal margin at every corner, down to 45.5 degrees at
+ff_hot_low on the schematic, so it was not taken. The case stays in the
+pending list as `loop_mismatch`.
+
 ### DC sweeps landed on false states
 
 The dropout bench's DC sweep of the supply, and the accuracy bench's

@@ -51,7 +51,14 @@ VOUT on a load edge, goes from about 25 to about 31 before wiring, while the
 corner gm(M5)/Cc of the inner loop through Cc nearly doubles. M5 and M6 are 6 um wide
 instead of 4 um, which lowers the floor of E under the boost. The clamp
 diodes MK1 and MK2 are 16 um wide instead of 4 um, because the follower's
-lower source-gate voltage needs E up to 4.3 V at no load at ff, 70 C and 5 V.
+lower source-gate voltage needs E up to 4.3 V at no load at ff, 70 C and 5 V. MK3
+is 1/8 instead of 1/4, so the stack carries 25 nA and the clamp sits about
+80 mV higher at ff, 70 C and 5 V. The tail MT is two PB units instead of
+one, 100 nA instead of 50 nA. The fold sinks keep their current, so the
+supply current does not change, and the offset that the fold sinks and the
+mirror M7 and M8 refer to the input is halved. These three changes came
+from the review of this page (design review, section "Review of the pass
+gate drive").
 
 The pass device stays at 3 mm. A DC run of it at ss, 0 C, with 195 mV from VIN
 to VOUT and G at 0.3 V, carries 26.7 mA, so 3 mm meets 200 mV less the 5 mV
