@@ -68,8 +68,9 @@ set mim {
     CB      {185.435 28.48 3 2 BOOST GND    above}
 }
 
-# CE: origin and unit side
+# CE and CD: origin and unit side
 set ce {130.0 101.06 12}
+set cd {146.0 101.06 12}
 
 # Guard-ring clearance to the devices, from the ring's contact centre
 set ring_clearance 2.2
@@ -232,13 +233,15 @@ foreach {names net} [list $vin_units VIN MK2_1 CLAMP_HIGH MK4_1 E] {
     drop pmos $net [expr {$x1 + 1.0}] $y1
 }
 
-# Place the MIM arrays above the rows, CE beside the lower Cc array
+# Place the MIM arrays above the rows, CE and CD beside the lower Cc array
 foreach {name spec} $mim {
     lassign $spec y side nx ny
     place $name cap_mim_m3_1 $cap_x $y w $side l $side nx $nx ny $ny
 }
 lassign $ce ce_x ce_y ce_side
 place CE cap_mim_m3_1 $ce_x $ce_y w $ce_side l $ce_side
+lassign $cd cd_x cd_y cd_side
+place CD cap_mim_m3_1 $cd_x $cd_y w $cd_side l $cd_side
 
 # Join each array's plates on metal 4 bars that run left to their trunks
 # In an array the top plates of a column meet on a stub 0.73 um left of the
@@ -286,9 +289,11 @@ foreach {name spec} $mim {
     }
 }
 
-# Drop CE's plates on metal 4 to the E and GND tracks
+# Drop the plates of CE and CD on metal 4 to their tracks
 foreach {net x y} [list E [expr {$ce_x - 0.73}] $ce_y \
-                        GND [expr {$ce_x + $ce_side / 2.0 + 0.67}] [expr {$ce_y - $ce_side / 2.0}]] {
+                        GND [expr {$ce_x + $ce_side / 2.0 + 0.67}] [expr {$ce_y - $ce_side / 2.0}] \
+                        CASCODE [expr {$cd_x - 0.73}] $cd_y \
+                        GND [expr {$cd_x + $cd_side / 2.0 + 0.67}] [expr {$cd_y - $cd_side / 2.0}]] {
     set track_y [track pmos $net]
     route metal4 $x $y $x $track_y
     via via3 $x $track_y

@@ -16,41 +16,41 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
 
     // Boost, the buffer's copy of the load charging CB against the diode MD
     parameter real load_reference = 20e-3 from (0:inf);
-    parameter real boost_standing = 6.26731e-12 from (0:inf);
-    parameter real boost_slope = 8.65044e-06 from (0:inf);
-    parameter real boost_swing = 0.0554498 from (0:inf);
-    parameter real boost_capacitance = 1.08982e-11 from (0:inf);
+    parameter real boost_standing = 6.26203e-12 from (0:inf);
+    parameter real boost_slope = 8.67674e-06 from (0:inf);
+    parameter real boost_swing = 0.0554523 from (0:inf);
+    parameter real boost_capacitance = 1.14399e-11 from (0:inf);
 
     // Error amplifier, FB to E, at no load and with the boost of the reference load
-    parameter real amp_gain = 61.1852 from (0:inf);
-    parameter real amp_gain_heavy = 225.843 from (0:inf);
-    parameter real amp_pole1 = 4135.54 from (0:inf);
-    parameter real amp_pole1_heavy = 40152.9 from (0:inf);
-    parameter real amp_pole2 = 565637 from (0:inf);
-    parameter real amp_coupling = 22.9252 from [0:inf);
-    parameter real amp_coupling_heavy = 19.5767 from [0:inf);
-    parameter real amp_coupling_pole = 70794.6 from (0:inf);
-    parameter real amp_coupling_pole_heavy = 1.09648e+06 from (0:inf);
-    parameter real amp_coupling_swing = 0.0373288 from (0:inf);
-    parameter real amp_offset = -0.00261;
-    parameter real amp_offset_heavy = -0.00396;
-    parameter real amp_rest = 2.11553;
-    parameter real amp_rest_heavy = 1.04855;
-    parameter real amp_floor = 0.0921013;
-    parameter real amp_headroom = 0.66287;
+    parameter real amp_gain = 99.3451 from (0:inf);
+    parameter real amp_gain_heavy = 228.668 from (0:inf);
+    parameter real amp_pole1 = 3099.59 from (0:inf);
+    parameter real amp_pole1_heavy = 31358.8 from (0:inf);
+    parameter real amp_pole2 = 461464 from (0:inf);
+    parameter real amp_coupling = 19.3181 from [0:inf);
+    parameter real amp_coupling_heavy = 15.4191 from [0:inf);
+    parameter real amp_coupling_pole = 58210.3 from (0:inf);
+    parameter real amp_coupling_pole_heavy = 1.07152e+06 from (0:inf);
+    parameter real amp_coupling_swing = 0.0333202 from (0:inf);
+    parameter real amp_offset = -0.001655;
+    parameter real amp_offset_heavy = -0.003915;
+    parameter real amp_rest = 2.11583;
+    parameter real amp_rest_heavy = 1.04735;
+    parameter real amp_floor = 0.060304;
+    parameter real amp_headroom = 0.63103;
 
     // Buffer, E to G
-    parameter real buffer_input = 2.11538;
+    parameter real buffer_input = 2.11579;
     parameter real buffer_rest = 2.76969;
-    parameter real buffer_gain = 0.696 from (0:inf);
-    parameter real buffer_floor = 0.0618704;
-    parameter real buffer_source = 5.20294e-08 from (0:inf);
-    parameter real buffer_source_slope = 0.00105262 from [0:inf);
-    parameter real buffer_sink = 0.00169648 from (0:inf);
+    parameter real buffer_gain = 0.695268 from (0:inf);
+    parameter real buffer_floor = 0.0642083;
+    parameter real buffer_source = 5.15717e-08 from (0:inf);
+    parameter real buffer_source_slope = 0.00106612 from [0:inf);
+    parameter real buffer_sink = 0.00172801 from (0:inf);
     parameter real buffer_sink_slope = 0 from [0:inf);
-    parameter real buffer_linear = 0.0329285 from (0:inf);
-    parameter real buffer_pole = 446684 from (0:inf);
-    parameter real gate_capacitance = 3.04343e-12 from (0:inf);
+    parameter real buffer_linear = 0.0328813 from (0:inf);
+    parameter real buffer_pole = 89125.1 from (0:inf);
+    parameter real gate_capacitance = 2.12428e-12 from (0:inf);
 
     // Pass device, EKV-like PMOS with its width in the specific current
     parameter real pass_specific = 0.0015558 from (0:inf);
@@ -58,10 +58,10 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     parameter real pass_slope = 1.7875 from (0:inf);
 
     // Overshoot discharge through M17
-    parameter real m17_standing = 1.91677e-07 from (0:inf);
-    parameter real m17_swing = 0.0964783 from (0:inf);
-    parameter real m17_coupling = 0.933532 from [0:1];
-    parameter real m17_recovery = 7.624e-06 from (0:inf);
+    parameter real m17_standing = 1.91682e-07 from (0:inf);
+    parameter real m17_swing = 0.0961714 from (0:inf);
+    parameter real m17_coupling = 0.922613 from [0:1];
+    parameter real m17_recovery = 8.0624e-06 from (0:inf);
 
     // Window comparator and test load
     parameter real window_tap = 0.5 from (0:1);

@@ -242,3 +242,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=CB6 model=cap_mim_m3_1 W=28
 C {lab_pin.sym} 1100 870 0 1 {name=l342 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 1100 930 0 1 {name=l343 sig_type=std_logic lab=GND}
 T {CB1 to CB6, units of 28.48 um with the area and edge of one 70 um plate, about 10 pF, filter the boost, whose path through Cc cost 30 deg near 100 uA} 240 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 120 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2220 90 0 1 {name=l344 sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 2220 150 0 1 {name=l345 sig_type=std_logic lab=GND}
+T {about 0.3 pF, holds CASCODE against what E and MIRROR couple into it, since MB2 leaves it at high impedance} 2160 170 0 0 0.15 0.15 {}

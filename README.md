@@ -25,8 +25,8 @@ The datasheet, with the electrical characteristics and the main curves, is
 
 ## Results
 
-Every figure below comes from `signoff run signoff/invarail.toml` as `.ci/run`
-made it on a fresh clone of commit 67c9a75. The error
+Every figure below comes from `signoff run signoff/invarail.toml` on the
+design of fb61ba7, and `.ci/run` repeats that run on a fresh clone. The error
 amplifier, the buffer and the overshoot network are simulated from their
 extracted layouts, and every other block from its schematic netlist, so
 signoff words the rows as met on the schematic. The accuracy and window rows
@@ -37,59 +37,76 @@ low resistors and capacitors at 5.0 V and 70 C.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Ground current at no load, 3.3 V | at most 2 uA | 0.905 uA | | | met |
-| Ground current, stretch | at most 1 uA | 0.905 uA | | | met |
-| Dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 164.9 mV | 253.4 mV | 110.6 mV | open |
-| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 51.6 deg | 46.6 deg | 51.7 deg | met |
-| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.04 dB | 0.08 dB | 0.04 dB | met |
-| Undershoot, 0 to 20 mA | at most 100 mV | 94.4 mV | 69.8 mV | 94.9 mV | met |
-| Overshoot, 20 mA to 0 | at most 60 mV | 22.6 mV | 26.7 mV | 20.9 mV | met |
-| Output accuracy | 1.728 to 1.872 V | 1.754 to 1.842 V | 1.742 to 1.845 V | 1.768 to 1.841 V | met |
+| Ground current at no load, 3.3 V | at most 2 uA | 0.908 uA | | | met |
+| Ground current, stretch | at most 1 uA | 0.908 uA | | | met |
+| Dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 123.9 mV | 223.1 mV | 98.0 mV | met |
+| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 46.5 deg | 49.3 deg | 46.5 deg | met |
+| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.11 dB | 0.22 dB | 0.06 dB | met |
+| Undershoot, 0 to 20 mA, worst of three edges | at most 100 mV | 84.2 mV | 56.6 mV | 80.5 mV | met |
+| Overshoot, 20 mA to 0 | at most 60 mV | 16.1 mV | 16.5 mV | 15.8 mV | met |
+| Output accuracy | 1.728 to 1.872 V | 1.762 to 1.830 V | 1.753 to 1.831 V | 1.769 to 1.831 V | met |
 | Window half-width | 30 to 70 mV | 43.1 to 57.3 mV | 42.2 to 57.2 mV | 44.1 to 58.5 mV | met |
-| Supply rejection at 10 kHz, stretch | at least 40 dB | 37.4 dB | 21.7 dB | 44.9 dB | missed |
-| Regulation, whole circuit, typical | at most 4 % | 0.60 % | | | met |
-| Regulation, whole circuit | at most 4 % | 0.60 % | 1.14 % | 0.33 % | met |
+| Supply rejection at 10 kHz, stretch | at least 40 dB | 35.9 dB | 29.9 dB | 46.5 dB | missed |
+| Regulation, whole circuit, typical | at most 4 % | 0.44 % | | | met |
+| Regulation, whole circuit | at most 4 % | 0.44 % | 0.82 % | 1.01 % | met |
 | Self-test on a good part | 1 | 1 | 1 | 1 | met |
-| Start-up settling | at most 1000 us | 561 us | 963 us | 353 us | met |
-| Model undershoot against the transistors | at most 15 % | 8.5 % | 8.0 % | 4.6 % | met, model |
+| Start-up settling | at most 1000 us | 543 us | 917 us | 352 us | met |
+| Model undershoot against the transistors | at most 15 % | 3.6 % | 1.9 % | 1.0 % | met, model |
 
 The sequencer's rows come from the same run. Its self-checking bench around
 the model counts 0 failures of 64 checks, the Icarus reset test 0 unknown
-outputs, and the OpenROAD flow gives 0 violations, 798.4 ns of setup slack at
-the slow corner and 0.206 ns of hold slack at the fast corner, each with a
-5 % derate. The model's undershoot is 83.5, 62.5 and 99.2 mV at tt, ss_cold
-and ff_hot against 91.2, 67.9 and 94.8 mV on the transistors.
+outputs, and the OpenROAD flow gives 0 violations, 798.3 ns of setup slack at
+the slow corner and 0.208 ns of hold slack at the fast corner, each with a
+5 % derate.
 
-The project adds two rows of its own. The held middle tap of the window moves
+The project adds rows of its own. The held middle tap of the window moves
 by at most 2 mV at the output across the LOAD_EN edge (0.18, 0.13 and 0.35 mV
 at tt, ss_cold and ff_hot), and WIN_OK stays below 100 mV while TEST_EN is low
-(under a nanovolt at every corner). The load step bench also prints M17's
-peak current (2.7 uA at tt) and the recovery to within 10 mV of the no-load
-output after a 20 mA release (54 ms at tt). `signoff/error_amp.toml` and
+(under a nanovolt at every corner). The output's slope over the 10 us before
+LOAD_EN stays within the 2 mV of hold error over the 16 cycles to the read,
+0.125 mV/us at 1 MHz and 0.0125 mV/us at 100 kHz. It is at most
+0.0008 mV/us after a 20 mA release at 1 MHz, 0.0115 mV/us from an idle
+output at 1 MHz and 0.000003 mV/us at 100 kHz. A bleed of 64 cycles would
+still have passed the idle case at tt (0.085 mV/us on the circuit before the
+gate drive's rework), so the limit guards the hold error, not the bleed's
+length. `signoff/error_amp.toml`, `signoff/buffer.toml` and
 `signoff/overshoot.toml` end SIGNOFF PASS, with DRC and LVS clean.
-`signoff/buffer.toml` ends SIGNOFF OPEN, with DRC and LVS clean and its own
-row on the lowest gate voltage listed.
 
-Four faults are planted, and the same run catches each of them.
+The project also sets itself targets beyond the specification, which are
+not rows. The table gives them with their figures from the same run and from
+the crossings of the ranges (design notes, "Crossings of the ranges").
+
+| Target | tt | ss_cold | ff_hot | Crossings | Status |
+|---|---|---|---|---|---|
+| Undershoot at most 80 mV, worst of three edges | 84.2 mV | 56.6 mV | 80.5 mV | see design notes | missed at tt and ff_hot |
+| First edge settles within 1 % without a second dip deeper than 5 mV | 39.0 us, 41.4 mV | 40.1 us, 25.7 mV | 32.7 us, 35.8 mV | not run | dip missed |
+| Dropout at most 200 mV | 123.9 mV | 223.1 mV | 98.0 mV | see design notes | missed at ss_cold |
+| Phase margin at least 50 deg | 46.5 deg | 49.3 deg | 46.5 deg | see design notes | missed |
+
+The load step bench prints the settling time of the first 0 to 20 mA edge to
+within 1 % of its final value (`settle_us`) and the depth of any second dip
+below that value (`second_dip_mv`). The second dip comes from the boost,
+whose capacitor CB charges for about 40 us after the edge, and the design
+notes describe it.
+
+Three faults of the circuit and one of the logic are planted, and the same
+run catches each of them.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Cc returned to E instead of FOLD_E, in the amplifier's schematic and layout alike, so LVS still matches | `tests/faults/error_amp_cc_to_e.patch` | phase margin row, 9.4 deg at ss_cold |
-| Pass device of 1 mm instead of 3 mm, which moves the model's fitted `pass_specific` from 1.56 to 0.37 mA at tt | `tests/faults/pass_device_width.patch` | phase margin row, 28.7 deg at ss_cold |
+| Cc returned to E instead of FOLD_E, in the amplifier's schematic and layout alike, so LVS still matches | `tests/faults/error_amp_cc_to_e.patch` | phase margin row, 8.2 deg at ss_cold |
+| Pass device of 1 mm instead of 3 mm, which moves the model's fitted `pass_specific` from 1.56 to 0.37 mA at tt | `tests/faults/pass_device_width.patch` | phase margin row, 32.5 deg at ff_hot |
 | Sequencer reads WIN_OK one edge early | `tests/faults/sequencer_early_read.patch` | sequencer bench, 88 failures |
 | FILTER routed to the drain of MP18 in the overshoot network's layout | `tests/faults/overshoot_swapped_mirror_drain.patch` | LVS of `signoff/overshoot.toml` |
 
-The verdict of the whole run is SIGNOFF OPEN. Every row that is not met is
-listed with its reason in `signoff/pending`, which CI prints at the end. The
-dropout misses at ss_cold by a few millivolts, because the buffer's gate only
-reaches about 0.55 V there with E at the amplifier's floor. The buffer's
-low-side path still holds G at ss_cold and light load. At the crossings of
-the ranges, run outside CI with `bench/design.toml` on the circuit of
-878b0ae, the dropout also misses at both slow crossings,
-and the undershoot reaches 110.5 mV at ff, 70 C, 5 V with high resistors and
-capacitors, where the bias current and with it the amplifier's standing
-currents are lowest. The design notes give the details, the attempts and the
-table of crossings.
+The verdict of the whole run is SIGNOFF PASS. The stretch row on supply
+rejection is printed and missed, and `signoff/pending`, which CI prints at
+the end, lists it with the project's open cases. At ss_cold the follower
+carries only part of G's pull-down at light load, and at ff, 70 C and 2.1 V
+the low-side path takes G from about 30 uA. The loop under mismatch at
+ss_cold keeps less than 45 degrees in one of ten samples. The crossings of
+the ranges, run outside CI with `bench/design.toml`, are in the design
+notes.
 
 ## Ports
 
@@ -110,6 +127,31 @@ bleed, captures WIN_OK on the 16th clock edge after that, and raises test_done
 two edges later with test_pass. The bleed is that long so that VOUT has
 settled from the bleed's own 1 mA step before the window holds its middle tap,
 also at a 1 MHz clock.
+
+## Pass gate drive
+
+The buffer moves the pass gate G between the amplifier's output E and the
+3 mm pass device. At light load the PMOS follower M12, in its own n-well on
+G, sets G one source-gate voltage above E, and its drain current, mirrored
+eight times by M14 onto G, is the shunt feedback against the pull-up MUP and
+M15, a 1/1000 copy of the pass device. Near E's floor a low-side path takes
+G further down. ML5, with its gate on E, conducts from LOW_SOURCE, which ML4
+holds from a reference stack, and ML9 mirrors that current 120 times onto G.
+MX keeps M15 in the triode region with the pass device once G is low, so
+that M15 does not overcopy the load at the dropout point. The page
+`doc/gate_drive.md` gives the sizes, the operating points and the reasons.
+
+| Load at ss_cold | G | E | Follower's share of the pull-down on G |
+|---|---|---|---|
+| 0 | 1.402 V | 0.650 V | 38.6 % |
+| 1 uA | 1.325 V | 0.628 V | 9.2 % |
+| 30 uA | 1.181 V | 0.564 V | 0.3 % |
+| 1 mA | 1.003 V | 0.426 V | 0 % |
+| 20 mA | 0.625 V | 0.251 V | 0 % |
+
+The table comes from `signoff sim bench/design.toml operating_point --corner
+ss_cold --schematic`. At tt and ff_hot the follower carries more than 97 % of
+the pull-down at every load.
 
 ## Sequencer bench
 
@@ -190,70 +232,68 @@ transistors stand in three rows. The lower NMOS row holds the fold sinks M3
 and M4 as two fingers each in the order M3 M4 M4 M3, with a dummy at each
 end. The upper NMOS row holds MS1 and MS2 as four fingers each in the order
 MS1 MS2 MS2 MS1 MS1 MS2 MS2 MS1 between the two fingers of MS3, then MD, the
-cascodes M5 and M6 interdigitated as M5 M6 M6 M5, MB2 and MK3. Both NMOS rows
-share one ring of p taps on GND. The PMOS row holds the input pair as four
-fingers each in the common-centroid order M1 M2 M2 M1 M1 M2 M2 M1 with a
-dummy at each end, the mirror M7 and M8 as M7 M8 M8 M7, then MS4, MS5, MT,
-MB1 and MK1, in an n well whose ring of n taps is tied to VIN. MK2 and MK4
-sit beside it in wells of their own, tied to CLAMP_HIGH and E. Every
-terminal drops on metal 2 to a channel of metal 3 tracks under its row, and
-the tracks meet on metal 4 trunks left of the rings, where the ports are
-labelled at the lower edge. E has its own trunk beside the cascodes. Cc
-stands above the rows as nine units of 29.89 um and CB above it as six units
-of 28.48 um, each array joined by metal 4 bars above and below it, and CE
-sits to the right of Cc. The cell is 134.5 um by 244.3 um (32856 um2).
+cascodes M5 and M6 as 3 um fingers interdigitated as M5 M6 M6 M5, MB2 and
+MK3. Both NMOS rows share one ring of p taps on GND. The PMOS row holds the
+input pair as four fingers each in the common-centroid order M1 M2 M2 M1 M1
+M2 M2 M1 with a dummy at each end, the mirror M7 and M8 as M7 M8 M8 M7, then
+MS4, MS5, the two fingers of MT, MB1 and MK1, in an n well whose ring of n
+taps is tied to VIN. MK2 and MK4 sit beside it in wells of their own, tied
+to CLAMP_HIGH and E. Every terminal drops on metal 2 to a channel of metal 3
+tracks under its row, and the tracks meet on metal 4 trunks left of the
+rings, where the ports are labelled at the lower edge. E runs last in each
+channel beside GND, and neither E nor MIRROR runs beside CASCODE, whose
+50 nA diode leaves it at high impedance. E has its own trunk beside the
+cascodes. Cc stands above the rows as five units of 29.89 um, three in a
+row with two above them, and CB above it as six units of 28.48 um, each
+array joined by metal 4 bars. CE, one unit of 12 um, sits to the right of
+Cc. The cell is 140.7 um by 217.4 um (30593 um2).
 
 ![Error amplifier layout](doc/error_amp_layout.png)
 
-The schematic states what is drawn: M1 and M2 have four fingers, MS1 and
-MS2 four, and M3, M4, M5, M6, M7, M8 and MS3 two each, with their widths
-unchanged. Cc is nine units and CB six, whose areas and edges give the
-capacitance of the single plates to within 0.5 % at every corner. The wire
-loads on E and BOOST are gone from the schematic.
+The schematic states what is drawn. M1 and M2 have four fingers, MS1 and
+MS2 four, and M3, M4, M5, M6, M7, M8, MT and MS3 two each. Cc is five units
+and CB six.
 
 `signoff/error_amp.toml` signs the cell off alone with DRC, LVS and its own
 bench. That bench feeds PB and NB from unit diodes at 50 nA with 2 pF each,
 holds VREF at 0.9 V, VOUT at 1.8 V through 1 kOhm and FB through 20 MOhm,
 loads E with a copy of the buffer's follower M12, and sweeps FB across VREF.
 It reads the gain and the offset where E is halfway between its floor and
-the clamp. The figures below are extracted, from the CI run of ae169b6.
+the clamp. The figures below are extracted, from `signoff run
+signoff/error_amp.toml` on the design of fb61ba7.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DC gain | 30 to 50 dB | 35.61 dB | 32.85 dB | 38.90 dB | met |
-| Input offset | -36 to 36 mV | -32.5 to -2.4 mV | not judged | not judged | met |
+| DC gain | 30 to 50 dB | 40.04 dB | 37.09 dB | 42.58 dB | met |
+| Input offset | -36 to 36 mV | -20.1 to 2.4 mV | not judged | not judged | met |
 
-The sign-off judges the offset on its 30 samples at tt only. Without
-mismatch, `signoff sim` reads -7.6 mV at ss_cold and -23.3 mV at ff_hot. The
-gain lies below the 45 to 50 dB that the plan aimed at for the highest
-corner. The design notes give the details.
-
-With the drawn amplifier in place, CE had to grow from 0.4 to 0.65 pF,
-because the extracted wiring on FOLD_E cost 2 degrees on the break at E at
-ss_cold and 2 mA. The whole-circuit figures under Results include that.
+The sign-off judges the offset on its 30 samples at tt only. The tail MT
+carries about 75 nA instead of the 50 nA of one PB unit, which raised the
+gain by about 4.5 dB and halved the offset's spread. The design notes give
+the details.
 
 The buffer is drawn by `layout/buffer.tcl`. A table at its top holds each
 transistor's width, length, fingers and units, and the rows, rings, channels
 and trunks follow from it, so a new size is a one-line edit there and in the
 schematic. The lower NMOS row holds M13 between two groups of four fingers of
-M14, with a dummy at each end, then ML2 and ML3 side by side. The upper NMOS
-row holds ML8 between the two units of ML9 (three fingers each), with a dummy
-at each end, then ML4 as two units of ten fingers. Both rows share one ring
-of p taps on GND. The PMOS row holds M12 in an n well tied to G, ML5 as six
-fingers in a well tied to LOW_SOURCE, and in a well tied to VIN the order
-MUP M15 M16 M15 MLIMIT between two dummies, then ML1. The gates of each unit
-meet on a metal 1 bar below it, and every terminal drops on metal 2 to a
-channel of metal 3 tracks under its row. The tracks meet metal 4 trunks left
-of the rings, where the ports are labelled at the lower edge. G has a 1.5 um
-track in each channel, with a GND track under it, and a 2 um trunk next to
-the rings. E, G and PB never run beside one another or beside an inner net.
-The cell is 75.4 um by 72.1 um (5439 um2).
+M14, with a dummy at each end, then the gate capacitor MCX, ML2 and ML3. The
+upper NMOS row holds MLS, then ML8 interdigitated with the three fingers of
+ML9 between two dummies, then ML4 as two units of ten fingers. Both rows
+share one ring of p taps on GND. The PMOS row holds M12 as two fingers in an
+n well tied to G, ML5 as three fingers in a well tied to LOW_SOURCE, MX in a
+well tied to M15_DRAIN, and in a well tied to VIN the order MLIMIT, M15 M16
+M15 and MUP between dummies, then ML1, so that M15_DRAIN stays short. The
+gates of each unit meet on a metal 1 bar below it, and every terminal drops
+on metal 2 to a channel of metal 3 tracks under its row. The tracks meet
+metal 4 trunks left of the rings, where the ports are labelled at the lower
+edge. G has a 1.5 um track in each channel, with a GND track under it, and a
+2 um trunk next to the rings. E, G and PB never run beside one another or
+beside an inner net. The cell is 84.7 um by 81.5 um (6906 um2).
 
 ![Buffer layout](doc/buffer_layout.png)
 
-The schematic states what is drawn. M15 has two fingers, M14 eight, ML4
-twenty, and ML5 and ML9 six, with their widths unchanged, and the wire loads
-on G and E are gone.
+The schematic states what is drawn. M12 and M15 have two fingers, ML5 and
+ML9 three, M14 eight and ML4 twenty.
 
 `signoff/buffer.toml` signs the cell off alone with DRC, LVS and its own
 bench. That bench holds VIN at the dropout point (2.032 V) at every corner,
@@ -261,19 +301,16 @@ feeds PB and NB from unit diodes at 50 nA, loads G with a copy of the pass
 device whose drain sits 250 mV below VIN, and loads BOOST with the
 amplifier's diode MD and CB. E falls within 1 us from 1.0 V to 0.2 V, the
 amplifier's floor under the 20 mA boost, and the bench reads the lowest G.
-The figures below are extracted, from the CI run of ae169b6.
+The figures below are extracted, from `signoff run signoff/buffer.toml` on
+the design of fb61ba7.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Lowest G with E at its floor | at most 0.3 V | 0.124 V | 0.479 V | 0.109 V | open |
+| Lowest G with E at its floor | at most 0.3 V | 0.033 V | 0.275 V | 0.024 V | met |
 
-At ss_cold the low-side path takes over too late in E, and G reaches
-0.288 V only with E at 0.15 V. The same floor makes the whole circuit miss
-the dropout row there (253.4 mV against 250 mV), and both rows stay in the
-pending list together with the low-side path.
-
-The extracted wiring first cost 3.1 degrees at ss_cold. The design notes
-give the cause.
+The schematic gives 0.237 V at ss_cold. Magic extracts each finger as its
+own device, and the kit's model gives a few millivolts more gate floor for
+each split device than for one device with several fingers.
 
 ## Sequencer flow
 

@@ -656,6 +656,36 @@ with four times the area lifted sample 10 to 46 degrees, but cost 1.3 to
 ff_hot_low on the schematic, so it was not taken. The case stays in the
 pending list as `loop_mismatch`.
 
+### Extracted wiring took 14 degrees at 20 mA
+
+The first extraction of both redrawn cells read 41.4 degrees at tt and
+20 mA on the break at E, against 55 degrees on the schematic, and the
+phase margin row failed. The runs below took the extracted netlists out of
+`signoff sim signoff/invarail.toml loop` and ran them in ngspice with one
+cell on its schematic, or with groups of wiring capacitors removed.
+
+| Buffer | Amplifier | Lowest margin at tt |
+|---|---|---|
+| Extracted, first drawing | Schematic | 41.5 deg |
+| Extracted, without wiring capacitors | Schematic | 55.0 deg |
+| Extracted, without the 8.7 fF from G to X | Schematic | 54.3 deg |
+| Extracted, 25 fF more on X | Schematic | 54.3 deg |
+| Extracted, with MCX | Extracted, first channel order | 41.3 deg |
+| Schematic, with MCX | Extracted, first channel order, without the wiring capacitors on CASCODE | 53.8 deg |
+| Extracted, with MCX | Extracted, channels reordered | 46.5 deg |
+
+Two couplings were at work. In the buffer, M12's own source and drain
+strips put 8.7 fF from G onto X, and the 8 times mirror M14 returns what
+reaches X to G. MCX, a 8/4 NMOS gate on X, holds X down against it. In the
+amplifier, E and MIRROR ran beside CASCODE, which the 50 nA diode MB2 holds
+at high impedance, so E moved the gates of M5 and M6 through 6 fF and
+13 fF. The channels now keep E last beside GND and both nets off CASCODE,
+which left 2.9 fF and 2.8 fF. A 1 pF gate capacitor on CASCODE gave
+52.5 degrees at tt and 50.6 degrees at ff_hot, but 41.0 degrees at ff, 70 C,
+2.1 V with low passives, against 44.6 degrees without it, so it was not
+kept. The lowest margin of the drawn design is 46.5 degrees at tt and
+ff_hot.
+
 ### DC sweeps landed on false states
 
 The dropout bench's DC sweep of the supply, and the accuracy bench's
@@ -796,7 +826,12 @@ and its ESR stay outside the model, in the bench. The model bench
 (`bench/model.py`, bench `model`) simulates the blocks at the corner it runs
 at, fits the parameters, runs the 0 to 20 mA step with 1 us edges on the
 model and on the whole circuit, and prints every parameter and the
-undershoot error. It takes about 16 s a corner.
+undershoot error. In the sign-off run that the figures below come from, it
+took two to three minutes a corner, going by the times of the files it left,
+while the other benches shared the machine.
+
+The defaults in the `.va` file are the fit at tt of that run. The bench
+writes its own card at each corner and does not use them.
 
 ### Equations
 
@@ -808,28 +843,64 @@ pass_slope` and `F(u) = ln(1 + exp(u))^2`, it carries
 `pass_specific * (F(p / 2Ut) - F((p - Vsd) / 2Ut))`. Its width is in
 `pass_specific`.
 
+The inner node BOOST stands for the amplifier's BOOST, where the buffer's
+copy of the load charges CB against the diode MD. With `I_pass` the pass
+current, never taken below zero, the copy is `boost_standing + boost_slope *
+I_pass`, and MD draws `I_MD = boost_standing * exp(V(BOOST) / boost_swing)`.
+
+```
+boost_capacitance * dV(BOOST)/dt = boost_standing + boost_slope * I_pass - I_MD
+```
+
+MD's current therefore equals the copy once BOOST has settled, and lags it
+by the pole of MD's transconductance on CB.
+
+The amplifier's figures move from their no-load values to the `_heavy`
+values, which the bench takes with the boost of 20 mA (`load_reference`).
+The static figures follow the load, because E's place in the output range
+sets them. With `share = I_pass / load_reference`, clipped smoothly to 1,
+the inverse of `gain`, `offset` and `rest` move linearly in `share`. The
+bandwidth and Cc's corner follow MD's current instead, because the boost
+sets the currents of M1 and M5. With `boosted = (I_MD - boost_standing) /
+(boost_slope * load_reference)`, clipped smoothly between 0 and 1.25, the
+gain-bandwidth `gain * pole1` and `coupling_pole` move linearly in `boosted`
+from their no-load values to their `_heavy` values, and `pole1` is that
+gain-bandwidth over the present `gain`.
+
 The amplifier's target is `E* = rest + gain * (V(FB) - V(VREF) - offset)`,
-clipped smoothly between `amp_floor` and `VIN - amp_headroom`. E settles on
-it through the first pole, and Cc adds the slope of VOUT:
+clipped smoothly between `amp_floor` and `VIN - amp_headroom` with 20 mV
+corners. The ceiling never falls below `amp_floor + 0.1 V`. `e_clamped` is
+E clipped between the same limits with 2 mV corners. Its corners are narrow
+because the pull term below would otherwise shift E near the ceiling, as it
+did at ff_hot.
+
+Cc couples VOUT into E through M5, and M5's current grows exponentially as
+FOLD_E falls. The model carries this on the inner node `coupled`, with
+`coupling_drive = amp_coupling_swing * (1 - exp((V(coupled) - V(VOUT)) /
+amp_coupling_swing))`.
 
 ```
-dE/dt = 2 pi pole1 (E* - E) + amp_coupling * 2 pi coupling_pole * (V(VOUT) - W)
-dW/dt = 2 pi coupling_pole * (V(VOUT) - W)
+dV(coupled)/dt = 2 pi coupling_pole * coupling_drive
+dE/dt = 2 pi pole1 * (E* - E - 100 * (E - e_clamped)) + coupling * 2 pi coupling_pole * coupling_drive
 ```
 
-Between the first pole and `coupling_pole`, E moves `amp_coupling` (Cc over
-the capacitance on E) times as far as VOUT. Above `coupling_pole` the path is
-limited by the transconductance of the output cascode M5. The boost raises
-M5's current with the load, so `pole1`, `coupling_pole`, `offset`, `rest`
-and the inverse of `gain` move linearly from their no-load values to the
-`_heavy` values at 20 mA, with the pass current as the measure of the load.
+For small steps `coupling_drive` is `V(VOUT) - V(coupled)`, and between the
+first pole and `coupling_pole` E moves `coupling` (Cc over the capacitance
+on E) times as far as VOUT. Above `coupling_pole` the path is limited by the
+transconductance of the output cascode M5. When VOUT rises, `coupling_drive`
+saturates at `amp_coupling_swing`, and when VOUT falls it grows
+exponentially. The term with `e_clamped` pulls E back quickly once Cc drives
+it past its range. `coupling` falls from `amp_coupling` to
+`amp_coupling_heavy` as `e_clamped` falls from `amp_rest` to
+`amp_rest_heavy`, clipped smoothly to that span, because ML5's gate in the
+buffer adds to the capacitance on E once ML5 turns on.
 
-The buffer's static map is `G* = buffer_rest + buffer_gain * (E -
+The buffer's static map is `G* = buffer_rest + buffer_gain * (e_clamped -
 buffer_input)`, clipped between `buffer_floor` and VIN. G is pulled up by
 `I_up = buffer_source + buffer_source_slope * I_pass` and down by `I_down`,
 against `gate_capacitance`. The static pull-down, with `x = (G* - G) /
 buffer_linear` and the sink limit `I_sink = buffer_sink +
-buffer_sink_slope * I_pass`, is
+buffer_sink_slope * I_pass`, never less than `2 * I_up`, is
 
 ```
 I_static = I_sink * I_up * exp(-x) / (I_sink - I_up + I_up * exp(-x))
@@ -848,101 +919,129 @@ dG/dt`. M17 draws `m17_standing * exp(k / m17_swing)` from VOUT.
 
 TEST_EN and LOAD_EN switch at 0.9 V through tanh steps. The test load draws
 `test_bleed` under TEST_EN and `test_load` more when LOAD_EN is also high.
-The held tap tracks `0.5 * V(VOUT)` within 1 us while LOAD_EN is low and
-holds it when LOAD_EN rises. WIN_OK drives VOUT through 1 kOhm while TEST_EN
-is high and VOUT lies between `window_low` and `window_high` times the held
-value, and drives 0 V otherwise. VIN draws a fixed `ground_current` of 1 uA
-besides the pass current. It is not fitted, because the quiescent bench
-judges the ground current on transistors.
+M17's current and the test load fade out through a tanh step when VOUT is
+below 0.2 V. The held tap tracks `0.5 * V(VOUT)` within 1 us while LOAD_EN
+is low and holds it when LOAD_EN rises. WIN_OK drives VOUT through 1 kOhm
+while TEST_EN is high and VOUT lies between `window_low` and `window_high`
+times the held value, and drives 0 V otherwise. VIN draws a fixed
+`ground_current` of 1 uA besides the pass current. It is not fitted, because
+the quiescent bench judges the ground current on transistors.
 
 ### Where the parameters come from
 
-Every deck feeds PB and NB from unit diodes at 50 nA, as the block benches
-do, and holds VOUT at 1.8 V where the block sees it.
+The amplifier, buffer and overshoot decks take PB and NB from the bias cell
+itself, so their bias follows the cell's resistor at each corner. The window
+deck feeds NB from a high-resistance poly strip into a unit diode, and the
+pass device deck needs no bias. Each deck holds VOUT at 1.8 V where the
+block sees it, except the window deck, which ramps it. The buffer decks put
+BOOST on a copy of MD with one 70 um MIM plate. The amplifier decks load E
+with the buffer and the pass device as in the regulator, with the buffer's
+boost into its own copy of MD. Each deck is named by the file that the bench
+writes into the corner's folder.
 
-| Parameters | Block run | Reading |
+| Parameters | Deck | Reading |
 |---|---|---|
-| `pass_specific`, `pass_threshold`, `pass_slope` | pass_device, DC sweep of Vsg at Vsd = VIN - 1.8 V | least-squares fit of log current between 10 nA and 40 mA |
-| `divider_ratio`, `divider_resistance` | divider with SENSE at 1.8 V | FB over SENSE, SENSE over its current |
-| `amp_floor`, `amp_headroom`, `amp_offset`, `amp_rest` | error_amp driven from SENSE through the divider, DC sweep | the ends of E, then FB and E where E stands at `buffer_input`, as in the loop at no load |
+| `pass_specific`, `pass_threshold`, `pass_slope` | `pass_device`, DC sweep of Vsg at Vsd = VIN - 1.8 V | least-squares fit of log current between 10 nA and 40 mA |
+| `divider_ratio`, `divider_resistance` | `pass_device`, divider with SENSE at 1.8 V | FB over SENSE, SENSE over its current |
+| `buffer_input`, `buffer_rest`, `buffer_gain`, `buffer_floor` | `buffer_static`, buffer loaded by the pass device, DC sweep of E | E where G gives 0.2 uA and 20 mA in the pass fit, G at E = 0 |
+| `amp_floor`, `amp_headroom`, `amp_offset`, `amp_rest` | `error_amp_light`, error_amp driven from SENSE through the divider, DC sweep | the ends of E, then FB and E where E stands at `buffer_input`, as in the loop at no load |
 | `amp_gain`, `amp_pole1`, `amp_pole2` | the same at that point, AC from SENSE | low-frequency gain over the divider ratio, the -3 dB point, the -135 degree point |
-| `amp_coupling`, `amp_coupling_pole` | the same, AC from VOUT | the plateau of E over VOUT and the -3 dB point above it |
-| The `_heavy` values | the same with the buffer's boost current at 20 mA fed into BOOST, at the E that gives 20 mA | as above |
-| `buffer_input`, `buffer_rest`, `buffer_gain`, `buffer_floor` | buffer loaded by the pass device, DC sweep of E | E where G gives 0.2 uA and 20 mA in the pass fit, G at E = 0 |
-| `buffer_source`, `buffer_source_slope` | buffer with G held at the 0.2 uA and 20 mA gates, E at its top | current into G, a straight line in the pass current |
+| `amp_coupling`, `amp_coupling_pole` | the same, AC from VOUT | a band-pass fit of E over VOUT, `amp_coupling * f * corner / sqrt((f^2 + amp_pole1^2) * (f^2 + corner^2))`, from a decade below the peak to where it has fallen tenfold |
+| The `_heavy` values | `error_amp_heavy`, the same with the buffer's boost current at 20 mA fed into BOOST, at the E that gives 20 mA | as above |
+| `boost_capacitance` | `error_amp_light` and `error_amp_heavy`, unit AC current into BOOST at 3 MHz | capacitance of BOOST's admittance, mean of the two runs |
+| `amp_coupling_swing` | `error_amp_ramp`, E held at `buffer_input`, no boost, VOUT falling at 20 mV/us (20 mA into 1 uF) from 5 to 15 us | FOLD_E's drop at the end of the ramp, solved for the swing in `20 mV/us = 2 pi amp_coupling_pole * swing * (exp(drop / swing) - 1)` |
+| `buffer_source`, `buffer_source_slope` | `buffer_drive`, G held at the 0.2 uA and 20 mA gates, E at its top | current into G, a straight line in the pass current |
 | `buffer_sink`, `buffer_sink_slope` | the same, E at its floor | current out of G, a straight line in the pass current, never falling |
-| `buffer_linear`, `buffer_pole` | the same at the no-load point, E moved by 10 mV and then AC on E | transconductance, and the -3 dB point of the AC transconductance |
+| `boost_standing`, `boost_slope`, `boost_swing` | the same, at the no-load gate with E at its top and at the 20 mA gate with E where the static map puts it | MD's current as a straight line in the pass current, and BOOST's rise per e-fold of MD's current between the two points |
+| `buffer_linear`, `buffer_pole` | the same at the no-load point, E moved by 10 mV and then AC on E | `buffer_gain * I_up * (1 - I_up / I_sink)` over the transconductance, and the -3 dB point of the AC transconductance |
 | `gate_capacitance` | the same, AC on G at 3 MHz | mean of the no-load and 20 mA points |
-| `m17_standing`, `m17_swing`, `m17_coupling`, `m17_recovery` | overshoot with G rising 0.3 V in 1 us | VOUT current before the edge and its peak, the kick on M17's gate and its decay to 1/e, with the decay within the edge undone |
-| `window_low`, `window_high`, `test_bleed`, `test_load` | window_comparator and test_load, hold at 200 us, VOUT ramped 100 mV down and up in 2 ms | VOUT over the held value where WIN_OK falls, and the rail current with the bleed and the load |
+| `m17_standing`, `m17_swing`, `m17_coupling`, `m17_recovery` | `overshoot`, G rising 0.3 V in 1 us | VOUT current before the edge and its peak, the kick on M17's gate and its decay to 1/e, with the decay within the edge undone |
+| `window_low`, `window_high`, `test_bleed`, `test_load` | `window`, window_comparator and test_load, hold at 200 us, VOUT ramped 100 mV down and up in 2 ms | VOUT over the held value where WIN_OK falls, and the rail current with the bleed and the load |
 
-The main figures of the fit follow. The error amplifier, the buffer and the
-overshoot network are extracted, every other block is its schematic.
+In `bench/model.py`, `run_buffer_drive` reads MD's current and BOOST,
+`run_amplifier` reads BOOST's admittance and hands the AC curve from VOUT to
+`fit_coupling`, and `run_coupling_ramp` reads FOLD_E and solves for the swing
+in `coupling_swing`. `fit` turns the readings into the card.
+
+The main figures of the fit follow. They come from the sign-off run
+`signoff run signoff/invarail.toml` on the design of fb61ba7, with the error
+amplifier, the buffer and the overshoot network extracted and every other
+block from its schematic. Each corner's decks, logs and fitted card (in
+`model_step.sp`) are in `build/signoff/invarail/spec/model/CORNER/`.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `amp_gain`, no load / 20 mA | 60.3 / 172 | 43.7 / 22.4 | 26.0 / 317 |
-| `amp_pole1`, no load / 20 mA | 2.03 / 22.2 kHz | 2.14 / 83.1 kHz | 5.75 / 17.0 kHz |
-| `amp_pole2` | 526 kHz | 678 kHz | 400 kHz |
-| `amp_coupling` | 19.6 | 18.8 | 17.5 |
-| `amp_coupling_pole`, no load / 20 mA | 44.7 / 447 kHz | 56.2 / 750 kHz | 42.2 / 398 kHz |
-| `amp_rest`, no load / 20 mA | 2.007 / 0.943 V | 0.781 / 0.267 V | 4.103 / 2.959 V |
-| `buffer_gain` | 0.70 | 1.49 | 0.69 |
-| `buffer_source`, `buffer_source_slope` | 52 nA, 1.12e-3 | 50 nA, 1.62e-3 | 55 nA, 0.90e-3 |
-| `buffer_sink` | 1.38 mA | 0.27 mA | 3.38 mA |
-| `buffer_pole` | 224 kHz | 14.1 kHz | 178 kHz |
-| `gate_capacitance` | 2.92 pF | 4.17 pF | 2.96 pF |
+| `amp_gain`, no load / 20 mA | 99.3 / 229 | 68.3 / 27.5 | 52.2 / 367 |
+| `amp_pole1`, no load / 20 mA | 3.10 / 31.4 kHz | 3.16 / 123 kHz | 8.41 / 27.4 kHz |
+| `amp_pole2` | 461 kHz | 535 kHz | 453 kHz |
+| `amp_coupling`, no load / 20 mA | 19.3 / 15.4 | 19.0 / 10.2 | 19.2 / 16.6 |
+| `amp_coupling_pole`, no load / 20 mA | 58.2 kHz / 1.07 MHz | 67.6 kHz / 1.51 MHz | 57.5 kHz / 1.06 MHz |
+| `amp_coupling_swing` | 33.3 mV | 34.3 mV | 36.9 mV |
+| `amp_offset`, no load / 20 mA | -1.66 / -3.92 mV | -5.01 / -6.61 mV | 1.86 / -2.46 mV |
+| `amp_rest`, no load / 20 mA | 2.116 / 1.047 V | 0.646 / 0.249 V | 4.226 / 3.098 V |
+| `boost_standing`, `boost_slope` | 6.26 pA, 8.68e-6 | 15.4 pA, 7.45e-6 | 5.54 pA, 10.3e-6 |
+| `boost_swing` | 55.5 mV | 52.2 mV | 60.1 mV |
+| `boost_capacitance` | 11.4 pF | 12.7 pF | 10.3 pF |
+| `buffer_gain` | 0.70 | 1.93 | 0.70 |
+| `buffer_source`, `buffer_source_slope` | 52 nA, 1.07e-3 | 40 nA, 1.18e-3 | 73 nA, 0.88e-3 |
+| `buffer_sink` | 1.73 mA | 0.35 mA | 4.26 mA |
+| `buffer_pole` | 89.1 kHz | 7.94 kHz | 100 kHz |
+| `gate_capacitance` | 2.12 pF | 4.15 pF | 2.26 pF |
 | `pass_specific`, `pass_threshold`, `pass_slope` | 1.56 mA, 0.944 V, 1.79 | 0.72 mA, 1.034 V, 1.74 | 2.18 mA, 0.794 V, 1.76 |
-| `m17_standing`, `m17_swing` | 197 nA, 97 mV | 245 nA, 97 mV | 166 nA, 101 mV |
-| `m17_coupling`, `m17_recovery` | 0.92, 8.0 us | 0.93, 9.1 us | 0.91, 7.2 us |
+| `m17_standing`, `m17_swing` | 192 nA, 96 mV | 200 nA, 93 mV | 212 nA, 106 mV |
+| `m17_coupling`, `m17_recovery` | 0.92, 8.1 us | 0.93, 9.5 us | 0.92, 6.7 us |
 | `window_low`, `window_high` | 0.9717, 1.0281 | 0.9717, 1.0280 | 0.9711, 1.0286 |
 
 `m17_standing` is the whole current that the overshoot network draws from
-VOUT, so it includes the 50 nA of its mirror.
+VOUT, so it includes the current of its mirror.
 
 ### Agreement
 
-The figures come from `signoff sim signoff/invarail.toml model --corner
-CORNER --out build/m_CORNER`, one corner at a time, and you can rerun a
-corner the same way. Each run leaves its decks, logs and fitted card in
-`build/m_CORNER/spec/model/CORNER/`. The undershoot is the
-lowest VOUT after the step against VOUT just before it, as the load step
+The figures come from the same sign-off run, whose `command.log` in each
+corner's folder holds the bench's printed figures. You can rerun one corner
+with `signoff sim signoff/invarail.toml model --corner CORNER --out
+build/FOLDER`, which uses the layouts where there are any unless you add
+`--schematic`. Give it `--out`, because without it the command empties
+`build/signoff/invarail`, the folder of the sign-off run. The undershoot is
+the lowest VOUT after the step against VOUT just before it, as the load step
 bench reads its first step.
 
 | Corner | Transistors | Model | Error | Limit |
 |---|---|---|---|---|
-| tt | 91.18 mV | 83.45 mV | 8.5 % | at most 15 % |
-| ss_cold | 67.88 mV | 62.47 mV | 8.0 % | at most 15 % |
-| ff_hot | 94.82 mV | 99.15 mV | 4.6 % | at most 15 % |
+| tt | 77.33 mV | 80.14 mV | 3.6 % | at most 15 % |
+| ss_cold | 47.87 mV | 48.77 mV | 1.9 % | at most 15 % |
+| ff_hot | 80.08 mV | 79.27 mV | 1.0 % | at most 15 % |
 
-The first 10 us after the edge agree closely, and so does the loaded VOUT
-once both have settled (1.7888 against 1.7892 V at tt, 1.7780 against
-1.7805 V at ss_cold and 1.7930 against 1.7940 V at ff_hot). In between, the
-transistors sag a second time at tt, to 67 mV below their no-load VOUT
-between 60 and 100 us, and the model does not. The boost's own settling
-through CB is not in the model, so you should not read the recovery from
-it.
+The model_agreement row of the run reads 3.627 % at tt, its worst corner.
+The model now carries the boost's settling through CB, but the bench prints
+only the undershoot, so the run gives no figure for the recovery after it.
 
 ### Planted fault in the pass device
 
 `tests/faults/pass_device_width.patch` gives the pass device 10 parallel
-devices instead of 30. The phase margin row catches it, with 34.8 degrees
-at tt in `signoff sim signoff/invarail.toml loop --corner tt` on a patched
-copy, because the smaller gate capacitance moves the pole at G. The dropout
-also rises to 327.7 mV at tt against 164.9 mV, but the dropout row misses at
-ss_cold without the fault, so it cannot name it. The model bench at tt shows
-the fault in the pass device's fit.
+devices instead of 30, so it is 1 mm wide instead of 3 mm. The faults check
+of the same sign-off run says the phase margin row catches it, with
+32.5 degrees at ff_hot against a limit of 45 degrees. Without the fault the
+lowest margin of that run is 46.5 degrees, at tt.
+
+The model bench shows the fault in the pass device's fit. The figures below
+come from an earlier run of the model bench at tt on the schematic netlists,
+with the patch applied and outside CI, so they are not the extracted figures
+of the agreement table. The fit puts part of the change into the threshold
+and the slope, so `pass_specific` falls to a quarter of its clean value
+rather than to a third.
 
 | Figure at tt | Clean | Fault |
 |---|---|---|
-| `pass_specific` | 1.556 mA | 0.373 mA |
-| `gate_capacitance` | 2.92 pF | 0.95 pF |
-| `buffer_source_slope` | 1.12e-3 | 3.08e-3 |
-| Undershoot on transistors | 91.18 mV | 104.7 mV |
-| Undershoot on the model | 83.45 mV | 84.51 mV |
+| `pass_specific` | 1.5558 mA | 0.3726 mA |
+| `pass_threshold` | 0.944 V | 0.920 V |
+| `pass_slope` | 1.7875 | 1.7375 |
+| Undershoot on transistors | 66.86 mV | 77.28 mV |
+| Undershoot on the model | 68.99 mV | 82.76 mV |
+| Error | 3.19 % | 7.08 % |
 
-The model follows the fault's undershoot only to 19.3 %, so the agreement row
-is not the one that this fault names. The cause is not known yet.
+The model follows the fault's undershoot to 7.08 %, inside the 15 % limit,
+so the agreement row does not name this fault.
 
 ## OpenVAF stalled on a varying factor before ddt()
 
@@ -958,7 +1057,7 @@ The first model let Cc move E by `amp_coupling` times VOUT at every
 frequency above the first pole. E then fell 200 mV within the 1 us edge
 where the transistors' E fell 17 mV, and the model's undershoot was 56.7 mV
 against 91.2 mV at tt. Cc's current reaches E through M5, whose
-transconductance over Cc sets a corner near 45 kHz at no load. The bench now
+transconductance over Cc set a corner near 45 kHz at no load. The bench now
 reads that corner from the AC run from VOUT, and the model filters the path
 there.
 
@@ -975,16 +1074,18 @@ limit, so its slope at no load is set by the source current alone.
 Read at 100 kHz, the imaginary part of G's admittance included the phase lag
 of the buffer's own loop. It gave 4.97 pF at ss_cold, and with the planted
 one-third pass device it rose instead of falling. At 3 MHz the loop has no
-gain left, and the figure falls from 2.92 to 0.95 pF with the fault at tt.
+gain left, and the figure then fell from 2.92 to 0.95 pF with the fault at
+tt.
 
 ## Pull-down too fast at ss_cold
 
 With a static pull-down the model's G fell 1.6 us ahead of the transistors
 at ss_cold, and the error was 15.5 %. At ss_cold the low-side path pulls G
 through LOW_GATE, which charges with the path's own nanoamperes, so the
-buffer's transconductance has a corner at 14 kHz at no load against 224 kHz
-at tt. The pull-down now follows its static value in the log domain with
-that corner, and the error at ss_cold fell to 8.6 %.
+buffer's transconductance had a corner at 14 kHz at no load against 224 kHz
+at tt. In the sign-off run of the behavioural model section it is 7.9 kHz
+at ss_cold against 89 kHz at tt. The pull-down now follows its static value
+in the log domain with that corner, and the error at ss_cold fell to 8.6 %.
 
 ## Inner nodes of the model
 
@@ -997,7 +1098,8 @@ ngspice names the model's inner nodes with a hash, `nmodel#g` and
 With the amplifier fitted at the middle of E's swing, `amp_pole1` rose tenfold
 at 20 mA while the gain rose too, and the model's loop held a 13 mV
 oscillation at tt and 17 mV at ff_hot that had not died out after 2 ms. The
-middle of the swing is not where the loop holds E (2.0 V at no load and
-0.94 V at 20 mA at tt). The bench now takes both amplifier runs at those
-points of E, and the model settles within 2 mV of its loaded VOUT by 40 us
-after the edge at every corner.
+middle of the swing is not where the loop holds E (2.12 V at no load and
+1.05 V at 20 mA at tt in the sign-off run of the behavioural model section).
+The bench now takes both amplifier runs at those points of E, and the model
+then settled within 2 mV of its loaded VOUT by 40 us after the edge at every
+corner.

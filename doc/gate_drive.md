@@ -3,9 +3,12 @@
 The pass gate G is driven by the buffer between the error amplifier's output
 E and the 3 mm pass device. This page describes the reworked drive, from the
 follower that sets G at light load to the low-side path that takes G down to
-the dropout point. Figures marked "schematic" come from
-`signoff sim signoff/invarail.toml BENCH --schematic` on the circuit described
-here, before the buffer and the amplifier were drawn again.
+the dropout point. The page was the plan that the review of the gate drive
+read before the cells were drawn (design review, section "Review of the pass
+gate drive"), and it now describes the drawn design of fb61ba7. Figures
+marked "schematic" come from `signoff sim ... --schematic`, and the others
+from `signoff run signoff/invarail.toml` on that design, with the buffer and
+the amplifier extracted.
 
 ## Structure
 
@@ -39,6 +42,7 @@ overcome at the dropout point.
 | M15 | 3/0.5, 2 | 1/1000 copy of the pass device |
 | MX | 1/0.5 | Drain limiter of M15, gate on ground |
 | M16, MLIMIT | 0.42/2, 10/1 | Load sense for the amplifier's boost |
+| MCX | 8/4 | Gate capacitor on X, against the coupling from G through M12's wiring |
 | ML1, ML2, ML3 | 1/4, 1.5/4, 1.5/4 | 50 nA reference stack for LOW_SOURCE |
 | ML4, MLS | 200/0.5, 20 fingers; 1/8 | Follower and its 25 nA sink |
 | ML5 | 30/0.5, 3 | Low-side input on E |
@@ -68,41 +72,46 @@ ss_cold and at ff, 70 C, 2.1 V.
 
 ## Operating points
 
-The tables give G, E, the follower's current (M12 plus M14), the low-side
-path's current (ML9), M15 and the follower's share of the pull-down on G, at
-2.1 V for ss_cold and at the corner's supply otherwise, schematic, from
-`signoff sim bench/design.toml operating_point --corner CORNER --schematic`.
+The table gives G, E, the follower's current (M12 plus M14), the low-side
+path's current (ML9), M15 and the follower's share of the pull-down on G at
+ss_cold, schematic, from `signoff sim bench/design.toml operating_point
+--corner ss_cold --schematic`, which steps the load through one transient.
 
 | ss_cold | G | E | Follower | Low-side | M15 | Follower share |
 |---|---|---|---|---|---|---|
-| 0 | 1.401 V | 0.650 V | 15.5 nA | 24.7 nA | 0.91 nA | 38 % |
-| 1 uA | 1.326 V | 0.628 V | 4.2 nA | 40.7 nA | 5.6 nA | 9 % |
-| 30 uA | 1.182 V | 0.565 V | 0.6 nA | 174 nA | 135 nA | 0.3 % |
-| 1 mA | 1.003 V | 0.426 V | 0.2 nA | 2.65 uA | 2.61 uA | 0 % |
-| 20 mA | 0.627 V | 0.252 V | 0 | 22.6 uA | 22.6 uA | 0 % |
+| 0 | 1.402 V | 0.650 V | 15.5 nA | 24.6 nA | 0.90 nA | 38.6 % |
+| 1 uA | 1.325 V | 0.628 V | 4.2 nA | 40.9 nA | 5.7 nA | 9.2 % |
+| 30 uA | 1.181 V | 0.564 V | 0.6 nA | 175 nA | 136 nA | 0.3 % |
+| 1 mA | 1.003 V | 0.426 V | 0.2 nA | 2.66 uA | 2.62 uA | 0 % |
+| 20 mA | 0.625 V | 0.251 V | 0 | 22.7 uA | 22.7 uA | 0 % |
 
 At tt and ff_hot the follower carries more than 97 % of the pull-down at every
 load from 0 to 20 mA. At ss, 0 C and 2.1 V the follower's range in E is only
 0.25 V above the amplifier's floor, and the low-side path shares G with it at
-no load and holds G from about 1 uA up.
+no load and holds G from about 1 uA up. At ff, 70 C and 2.1 V with low
+passives the follower holds G up to about 1 uA, and the path takes over from
+about 30 uA (35 % follower share at 30 uA, 1.2 % at 1 mA).
 
-## Expected figures
+## Figures
 
-| Row | Schematic | Limit |
+| Row | Drawn, extracted | Limit |
 |---|---|---|
-| Dropout at ss_cold, tt, ff_hot | 221, 123, 98 mV | at most 250 mV |
-| Lowest phase margin, both breaks | 50.5 deg at ss_cold | at least 45 deg |
-| Undershoot, worst of three edges | 70.1 mV at ff_hot | at most 100 mV |
-| Overshoot | 15.8 mV at ss_cold | at most 60 mV |
-| Ground current at tt | 0.931 uA | at most 2 uA, stretch 1 uA |
-| Start-up at ss_cold | 927 us | at most 1000 us |
-| Buffer gate floor at ss_cold | 0.24 V | at most 0.3 V |
+| Dropout at tt, ss_cold, ff_hot | 123.9, 223.1, 98.0 mV | at most 250 mV |
+| Lowest phase margin, both breaks | 46.5 deg at tt and ff_hot, 49.3 deg at ss_cold | at least 45 deg |
+| Undershoot, worst of three edges | 84.2 mV at tt | at most 100 mV |
+| Overshoot | 16.5 mV at ss_cold | at most 60 mV |
+| Ground current at tt | 0.908 uA | at most 2 uA, stretch 1 uA |
+| Start-up at ss_cold | 917 us | at most 1000 us |
+| Buffer gate floor at ss_cold | 0.275 V | at most 0.3 V |
 
-The first 0 to 20 mA edge at tt settles within 1 % in 37 us with a second dip
-of 45 mV. The dip comes from the boost. While BOOST charges CB over about
-40 us, the rising fold currents pull FOLD_E down by about 0.1 V, and the
-current that this draws through Cc acts as a 20 mV offset at FB until BOOST
-has settled.
+The first 0 to 20 mA edge settles within 1 % in 39.0 us at tt, with a second
+dip of 41.4 mV. The dip comes from the boost. While BOOST charges CB over
+about 40 us, the rising fold currents pull FOLD_E down by about 0.1 V, and
+the current that this draws through Cc acts as a 20 mV offset at FB until
+BOOST has settled. On the schematic the loop kept 50.5 degrees at ss_cold
+and 53.5 degrees at ff_hot with the 50 nA tail. The 75 nA tail and the
+drawn wiring cost the margin down to 46.5 degrees, and the design notes give
+the runs.
 
 ## Self-test hold
 
