@@ -249,7 +249,7 @@ findings on the drawn core (section "Review of the drawn core", findings 16
 to 18) and on the plan of the gate drive (section "Review of the plan for
 the gate drive, power-down, wake-up, trim and macro", findings 19 and 23).
 They are numbered here as in that review, with an S in front. Figures come
-from ``signoff run signoff/invarail.toml`` on the design of fb61ba7, with
+from ``signoff run signoff/invarail.toml`` on the design of 882c7cf, with
 the error amplifier, buffer and overshoot network extracted, unless a
 finding names another run.
 
@@ -284,10 +284,10 @@ finding names another run.
        with a second dip 30 us later.
      - serious
      - M12 is 20/0.7, Cc and CE are halved, and M5 and M6 are 6 um wide.
-       The undershoot of the first edge is 77.4 mV at tt, 47.9 mV at
-       ss_cold and 80.1 mV at ff_hot, and the worst of the three edges is
-       84.2 mV at tt. The first edge settles within 1 % in 33 to 40 us, but
-       a second dip of 26 to 41 mV remains, which misses the project's
+       The undershoot of the first edge is 76.8 mV at tt, 47.0 mV at
+       ss_cold and 79.9 mV at ff_hot, and the worst of the three edges is
+       83.8 mV at tt. The first edge settles within 1 % in 33 to 40 us, but
+       a second dip of 25 to 41 mV remains, which misses the project's
        target of 5 mV. Its cause is the boost's settling through CB (design
        notes, "Second dip after the first edge").
      - ``undershoot`` row, ``load_step`` figures ``settle_us`` and
@@ -298,7 +298,7 @@ finding names another run.
      - moderate
      - The sequencer bleeds for 256 cycles instead of 64. The slope of VOUT
        over the 10 us before LOAD_EN is at most 0.0008 mV/us after a
-       release at 1 MHz, 0.0115 mV/us from an idle output at 1 MHz and
+       release at 1 MHz, 0.0117 mV/us from an idle output at 1 MHz and
        0.000003 mV/us at 100 kHz.
      - ``hold_slope``, ``hold_slope_idle`` and ``hold_slope_100khz`` rows,
        sequencer bench.
@@ -308,8 +308,8 @@ finding names another run.
      - serious
      - The follower sets G at light load, and the low-side path takes G
        down continuously and monotonically in E below the follower's reach.
-       The loop at ss_cold keeps 49.3 degrees or more over the whole load
-       sweep, 49.3 degrees at 5 mA and 63.9 degrees at 20 mA, and the
+       The loop at ss_cold keeps 51.8 degrees or more over the whole load
+       sweep, 51.8 degrees at 2 mA and 63.1 degrees at 20 mA, and the
        buffer's peaking is at most 0.22 dB.
      - ``phase_margin`` and ``buffer_peaking`` rows at ss_cold, ``dropout``
        row.
@@ -355,7 +355,7 @@ in each row.
        of the schematic at ff_hot, a design run). MK3 is now 1/8, which
        raises CLAMP by 78 mV at ff_hot, takes MK4 to 0.31 nA, moves the idle
        VOUT from 1.8077 to 1.8049 V and lowers the ground current at tt.
-     - ``accuracy`` row at ff_hot (1.7689 to 1.8309 V over 30 samples),
+     - ``accuracy`` row at ff_hot (1.7739 to 1.8215 V over 30 samples),
        ``ground_current`` row (0.908 uA).
    * - R2
      - The reference stack of LOW_SOURCE runs out of headroom at ss, 0 C
@@ -380,7 +380,7 @@ in each row.
        0 C between no load and 30 uA.
      - should check
      - None needed. The loop bench sweeps 0, 1, 3, 10, 30 and 100 uA and
-       1, 2, 5, 10 and 20 mA at ss_cold and keeps 49.3 degrees or more.
+       1, 2, 5, 10 and 20 mA at ss_cold and keeps 51.8 degrees or more.
      - ``phase_margin`` row at ss_cold.
    * - R5
      - The 1:120 mirror ML8 to ML9 has unequal lengths, so its ratio runs
@@ -391,8 +391,8 @@ in each row.
        predates this round and lies in the boost mirror, not in ML8 and
        ML9 (design notes, "Margin of the loop under mismatch at
        ss_cold"). A tail of about 75 nA instead of 50 nA, taken for the
-       amplifier's input offset, lifted most samples. One sample still
-       reads under 45 degrees.
+       amplifier's input offset, lifted most samples. On the drawn design,
+       two of ten extracted samples read 42.2 and 43.8 degrees.
      - ``signoff sim bench/design.toml loop --corner ss_cold --samples
        10``, outside CI, pending row ``loop_mismatch``.
    * - R6
@@ -402,10 +402,10 @@ in each row.
      - should check
      - The start-up bench now prints the highest VOUT and the peak supply
        current. VOUT does not overshoot (1.791 V at ss_cold, 1.811 V at
-       ff_hot), and the supply peaks at 47.7 mA at ss_cold, 43.0 mA at tt
-       and 35.3 mA at ff_hot while the 1 uF output charges. A defined wake-up
+       ff_hot), and the supply peaks at 47.7 mA at ss_cold, 42.7 mA at tt
+       and 34.6 mA at ff_hot while the 1 uF output charges. A defined wake-up
        ramp is the subject of the power-down work.
-     - ``startup`` row (916.6 us at ss_cold), ``vout_max_v`` and
+     - ``startup`` row (916.5 us at ss_cold), ``vout_max_v`` and
        ``supply_peak_ma``.
    * - R7
      - MX behaves as intended, 22.5 against 32.6 uA in M15 at ss, 0 C,

@@ -19,19 +19,19 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     parameter real boost_standing = 6.26203e-12 from (0:inf);
     parameter real boost_slope = 8.67674e-06 from (0:inf);
     parameter real boost_swing = 0.0554523 from (0:inf);
-    parameter real boost_capacitance = 1.14399e-11 from (0:inf);
+    parameter real boost_capacitance = 1.14208e-11 from (0:inf);
 
     // Error amplifier, FB to E, at no load and with the boost of the reference load
     parameter real amp_gain = 99.3451 from (0:inf);
     parameter real amp_gain_heavy = 228.668 from (0:inf);
-    parameter real amp_pole1 = 3099.59 from (0:inf);
-    parameter real amp_pole1_heavy = 31358.8 from (0:inf);
-    parameter real amp_pole2 = 461464 from (0:inf);
-    parameter real amp_coupling = 19.3181 from [0:inf);
-    parameter real amp_coupling_heavy = 15.4191 from [0:inf);
-    parameter real amp_coupling_pole = 58210.3 from (0:inf);
-    parameter real amp_coupling_pole_heavy = 1.07152e+06 from (0:inf);
-    parameter real amp_coupling_swing = 0.0333202 from (0:inf);
+    parameter real amp_pole1 = 3098.06 from (0:inf);
+    parameter real amp_pole1_heavy = 31143 from (0:inf);
+    parameter real amp_pole2 = 419296 from (0:inf);
+    parameter real amp_coupling = 19.2082 from [0:inf);
+    parameter real amp_coupling_heavy = 15.616 from [0:inf);
+    parameter real amp_coupling_pole = 59566.2 from (0:inf);
+    parameter real amp_coupling_pole_heavy = 1.33352e+06 from (0:inf);
+    parameter real amp_coupling_swing = 0.0347476 from (0:inf);
     parameter real amp_offset = -0.001655;
     parameter real amp_offset_heavy = -0.003915;
     parameter real amp_rest = 2.11583;

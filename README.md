@@ -26,7 +26,7 @@ The datasheet, with the electrical characteristics and the main curves, is
 ## Results
 
 Every figure below comes from `signoff run signoff/invarail.toml` on the
-design of fb61ba7, and `.ci/run` repeats that run on a fresh clone. The error
+design of 882c7cf, and `.ci/run` repeats that run on a fresh clone. The error
 amplifier, the buffer and the overshoot network are simulated from their
 extracted layouts, and every other block from its schematic netlist, so
 signoff words the rows as met on the schematic. The accuracy and window rows
@@ -40,18 +40,18 @@ low resistors and capacitors at 5.0 V and 70 C.
 | Ground current at no load, 3.3 V | at most 2 uA | 0.908 uA | | | met |
 | Ground current, stretch | at most 1 uA | 0.908 uA | | | met |
 | Dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 123.9 mV | 223.1 mV | 98.0 mV | met |
-| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 46.5 deg | 49.3 deg | 46.5 deg | met |
+| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 52.1 deg | 51.8 deg | 50.6 deg | met |
 | Buffer peaking, 0 to 20 mA | at most 3 dB | 0.11 dB | 0.22 dB | 0.06 dB | met |
-| Undershoot, 0 to 20 mA, worst of three edges | at most 100 mV | 84.2 mV | 56.6 mV | 80.5 mV | met |
-| Overshoot, 20 mA to 0 | at most 60 mV | 16.1 mV | 16.5 mV | 15.8 mV | met |
-| Output accuracy | 1.728 to 1.872 V | 1.762 to 1.830 V | 1.753 to 1.831 V | 1.769 to 1.831 V | met |
+| Undershoot, 0 to 20 mA, worst of three edges | at most 100 mV | 83.8 mV | 55.8 mV | 80.3 mV | met |
+| Overshoot, 20 mA to 0 | at most 60 mV | 15.8 mV | 16.5 mV | 15.6 mV | met |
+| Output accuracy | 1.728 to 1.872 V | 1.770 to 1.818 V | 1.765 to 1.817 V | 1.774 to 1.822 V | met |
 | Window half-width | 30 to 70 mV | 43.1 to 57.3 mV | 42.2 to 57.2 mV | 44.1 to 58.5 mV | met |
-| Supply rejection at 10 kHz, stretch | at least 40 dB | 35.9 dB | 29.9 dB | 46.5 dB | missed |
+| Supply rejection at 10 kHz, stretch | at least 40 dB | 36.0 dB | 29.8 dB | 46.7 dB | missed |
 | Regulation, whole circuit, typical | at most 4 % | 0.44 % | | | met |
-| Regulation, whole circuit | at most 4 % | 0.44 % | 0.82 % | 1.01 % | met |
+| Regulation, whole circuit | at most 4 % | 0.44 % | 0.82 % | 1.04 % | met |
 | Self-test on a good part | 1 | 1 | 1 | 1 | met |
 | Start-up settling | at most 1000 us | 543 us | 917 us | 352 us | met |
-| Model undershoot against the transistors | at most 15 % | 3.6 % | 1.9 % | 1.0 % | met, model |
+| Model undershoot against the transistors | at most 15 % | 4.3 % | 3.4 % | 0.3 % | met, model |
 
 The sequencer's rows come from the same run. Its self-checking bench around
 the model counts 0 failures of 64 checks, the Icarus reset test 0 unknown
@@ -65,7 +65,7 @@ at tt, ss_cold and ff_hot), and WIN_OK stays below 100 mV while TEST_EN is low
 (under a nanovolt at every corner). The output's slope over the 10 us before
 LOAD_EN stays within the 2 mV of hold error over the 16 cycles to the read,
 0.125 mV/us at 1 MHz and 0.0125 mV/us at 100 kHz. It is at most
-0.0008 mV/us after a 20 mA release at 1 MHz, 0.0115 mV/us from an idle
+0.0008 mV/us after a 20 mA release at 1 MHz, 0.0117 mV/us from an idle
 output at 1 MHz and 0.000003 mV/us at 100 kHz. A bleed of 64 cycles would
 still have passed the idle case at tt (0.085 mV/us on the circuit before the
 gate drive's rework), so the limit guards the hold error, not the bleed's
@@ -74,14 +74,15 @@ length. `signoff/error_amp.toml`, `signoff/buffer.toml` and
 
 The project also sets itself targets beyond the specification, which are
 not rows. The table gives them with their figures from the same run and from
-the crossings of the ranges (design notes, "Crossings of the ranges").
+the crossings of the ranges, run outside CI with `bench/design.toml` on the same design
+(design notes, "Crossings of the ranges").
 
 | Target | tt | ss_cold | ff_hot | Crossings | Status |
 |---|---|---|---|---|---|
-| Undershoot at most 80 mV, worst of three edges | 84.2 mV | 56.6 mV | 80.5 mV | see design notes | missed at tt and ff_hot |
-| First edge settles within 1 % without a second dip deeper than 5 mV | 39.0 us, 41.4 mV | 40.1 us, 25.7 mV | 32.7 us, 35.8 mV | not run | dip missed |
-| Dropout at most 200 mV | 123.9 mV | 223.1 mV | 98.0 mV | see design notes | missed at ss_cold |
-| Phase margin at least 50 deg | 46.5 deg | 49.3 deg | 46.5 deg | see design notes | missed |
+| Undershoot at most 80 mV, worst of three edges | 83.8 mV | 55.8 mV | 80.3 mV | 48.8 to 92.3 mV | missed at tt, ff_hot and ff, 70 C, 5 V, high passives |
+| First edge settles within 1 % without a second dip deeper than 5 mV | 38.9 us, 40.7 mV | 39.8 us, 24.9 mV | 32.7 us, 35.2 mV | 27.0 to 47.0 us, 23.5 to 45.9 mV | dip missed |
+| Dropout at most 200 mV | 123.9 mV | 223.1 mV | 98.0 mV | 98.0 to 224.6 mV | missed at ss_cold and both slow crossings |
+| Phase margin at least 50 deg | 52.1 deg | 51.8 deg | 50.6 deg | 44.9 to 52.7 deg | met at the corners, missed at two crossings |
 
 The load step bench prints the settling time of the first 0 to 20 mA edge to
 within 1 % of its final value (`settle_us`) and the depth of any second dip
@@ -95,7 +96,7 @@ run catches each of them.
 | Fault | Patch | Caught by |
 |---|---|---|
 | Cc returned to E instead of FOLD_E, in the amplifier's schematic and layout alike, so LVS still matches | `tests/faults/error_amp_cc_to_e.patch` | phase margin row, 8.2 deg at ss_cold |
-| Pass device of 1 mm instead of 3 mm, which moves the model's fitted `pass_specific` from 1.56 to 0.37 mA at tt | `tests/faults/pass_device_width.patch` | phase margin row, 32.5 deg at ff_hot |
+| Pass device of 1 mm instead of 3 mm, which moves the model's fitted `pass_specific` from 1.56 to 0.37 mA at tt | `tests/faults/pass_device_width.patch` | phase margin row, 35.9 deg at ff_hot |
 | Sequencer reads WIN_OK one edge early | `tests/faults/sequencer_early_read.patch` | sequencer bench, 88 failures |
 | FILTER routed to the drain of MP18 in the overshoot network's layout | `tests/faults/overshoot_swapped_mirror_drain.patch` | LVS of `signoff/overshoot.toml` |
 
@@ -104,9 +105,9 @@ rejection is printed and missed, and `signoff/pending`, which CI prints at
 the end, lists it with the project's open cases. At ss_cold the follower
 carries only part of G's pull-down at light load, and at ff, 70 C and 2.1 V
 the low-side path takes G from about 30 uA. The loop under mismatch at
-ss_cold keeps less than 45 degrees in one of ten samples. The crossings of
-the ranges, run outside CI with `bench/design.toml`, are in the design
-notes.
+ss_cold keeps less than 45 degrees in two of ten samples, and the loop at
+ff, 70 C, 2.1 V with low passives reads 44.9 degrees, a crossing of the
+ranges that CI does not run.
 
 ## Ports
 
@@ -143,8 +144,8 @@ that M15 does not overcopy the load at the dropout point. The page
 
 | Load at ss_cold | G | E | Follower's share of the pull-down on G |
 |---|---|---|---|
-| 0 | 1.402 V | 0.650 V | 38.6 % |
-| 1 uA | 1.325 V | 0.628 V | 9.2 % |
+| 0 | 1.401 V | 0.650 V | 38.5 % |
+| 1 uA | 1.325 V | 0.628 V | 9.3 % |
 | 30 uA | 1.181 V | 0.564 V | 0.3 % |
 | 1 mA | 1.003 V | 0.426 V | 0 % |
 | 20 mA | 0.625 V | 0.251 V | 0 % |
@@ -245,8 +246,9 @@ channel beside GND, and neither E nor MIRROR runs beside CASCODE, whose
 50 nA diode leaves it at high impedance. E has its own trunk beside the
 cascodes. Cc stands above the rows as five units of 29.89 um, three in a
 row with two above them, and CB above it as six units of 28.48 um, each
-array joined by metal 4 bars. CE, one unit of 12 um, sits to the right of
-Cc. The cell is 140.7 um by 217.4 um (30593 um2).
+array joined by metal 4 bars. CE from E and CD from CASCODE, one unit of
+12 um each, sit to the right of Cc. The cell is 149.5 um by 217.4 um
+(32492 um2).
 
 ![Error amplifier layout](doc/error_amp_layout.png)
 
@@ -260,12 +262,12 @@ holds VREF at 0.9 V, VOUT at 1.8 V through 1 kOhm and FB through 20 MOhm,
 loads E with a copy of the buffer's follower M12, and sweeps FB across VREF.
 It reads the gain and the offset where E is halfway between its floor and
 the clamp. The figures below are extracted, from `signoff run
-signoff/error_amp.toml` on the design of fb61ba7.
+signoff/error_amp.toml` on the design of 882c7cf.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | DC gain | 30 to 50 dB | 40.04 dB | 37.09 dB | 42.58 dB | met |
-| Input offset | -36 to 36 mV | -20.1 to 2.4 mV | not judged | not judged | met |
+| Input offset | -36 to 36 mV | -21.5 to 1.8 mV | not judged | not judged | met |
 
 The sign-off judges the offset on its 30 samples at tt only. The tail MT
 carries about 75 nA instead of the 50 nA of one PB unit, which raised the
@@ -302,7 +304,7 @@ device whose drain sits 250 mV below VIN, and loads BOOST with the
 amplifier's diode MD and CB. E falls within 1 us from 1.0 V to 0.2 V, the
 amplifier's floor under the 20 mA boost, and the bench reads the lowest G.
 The figures below are extracted, from `signoff run signoff/buffer.toml` on
-the design of fb61ba7.
+the design of fb61ba7, whose buffer 882c7cf keeps.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

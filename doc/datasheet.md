@@ -53,41 +53,38 @@ whether the loop recovers from a load step. The result is one pass bit.
 
 ## Electrical characteristics
 
-The figures come from the CI run of commit 67c9a75, `signoff run
-signoff/invarail.toml` on a fresh clone, unless the source column names the
-datasheet sweeps. The error amplifier, the buffer and the overshoot network
-are simulated from their extracted layouts, and the other blocks from their
-schematics. Minimum and maximum cover the corners tt (3.3 V, 27 C), ss_cold
-(slow, 2.1 V, 0 C, high resistors and capacitors) and ff_hot (fast, 5.0 V,
-70 C, low resistors and capacitors), and for the output voltage and the
-window 30 fixed-seed mismatch samples at each corner. Typical is tt without
-mismatch.
+The figures come from `signoff run signoff/invarail.toml` on the design of
+882c7cf, which `.ci/run` repeats on a fresh clone, unless the source column
+names the datasheet sweeps. The error amplifier, the buffer and the overshoot
+network are simulated from their extracted layouts, and the other blocks
+from their schematics. Minimum and maximum cover the corners tt (3.3 V,
+27 C), ss_cold (slow, 2.1 V, 0 C, high resistors and capacitors) and ff_hot
+(fast, 5.0 V, 70 C, low resistors and capacitors), and for the output
+voltage and the window 30 fixed-seed mismatch samples at each corner.
+Typical is tt without mismatch.
 
 | Parameter | Condition | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Ground current | no load, 3.3 V, test circuits off | | 0.905 | 2 (limit) | uA | CI run, tt only |
-| Output voltage | 0 to 20 mA, 2.1 to 5.0 V, mismatch | 1.742 | 1.794 | 1.846 | V | CI run, accuracy and quiescent benches |
-| Dropout | 20 mA, output 1 % below its value at 3.3 V | 110.6 | 164.9 | 253.4 | mV | CI run |
-| Phase margin | 0 to 20 mA, both breaks | 46.6 | 51.6 | | deg | CI run |
-| Buffer peaking | 0 to 20 mA | | 0.04 | 0.08 | dB | CI run |
-| Undershoot | 0 to 20 mA, 1 us edge | | 94.4 | 94.9 | mV | CI run |
-| Overshoot | 20 mA to 0, 1 us edge | | 22.6 | 26.7 | mV | CI run |
-| Supply rejection | 10 kHz, 20 mA | 21.7 | 37.4 | | dB | CI run |
-| Regulation error, whole circuit | start-up, load steps, self-test | | 0.60 | 1.14 | % | CI run, function bench |
-| Start-up settling to 4 % | 1 ms supply ramp, no load | | 561 | 963 | us | CI run |
-| Window half-width at the output | either trip point, mismatch | 42.2 | | 58.5 | mV | CI run |
-| Held tap shift at LOAD_EN | referred to the output | | 0.18 | 0.35 | mV | CI run |
-| M17 peak current | 20 mA release | | 2.7 | | uA | CI run, load step bench |
-| Recovery to 10 mV | after a 20 mA release | | 54 | | ms | CI run, load step bench |
-| Model undershoot error | 0 to 20 mA step, model against transistors | | 8.5 | 8.5 | % | CI run, model bench |
+| Ground current | no load, 3.3 V, test circuits off | | 0.908 | 2 (limit) | uA | sign-off run, tt only |
+| Output voltage | 0 to 20 mA, 2.1 to 5.0 V, mismatch | 1.765 | 1.797 | 1.822 | V | sign-off run, accuracy and quiescent benches |
+| Dropout | 20 mA, output 1 % below its value at 3.3 V | 98.0 | 123.9 | 223.1 | mV | sign-off run |
+| Phase margin | 0 to 20 mA, both breaks | 50.6 | 52.1 | | deg | sign-off run |
+| Buffer peaking | 0 to 20 mA | | 0.11 | 0.22 | dB | sign-off run |
+| Undershoot | 0 to 20 mA, 1 us edge, worst of three edges | | 83.8 | 83.8 | mV | sign-off run |
+| Overshoot | 20 mA to 0, 1 us edge | | 15.8 | 16.5 | mV | sign-off run |
+| Supply rejection | 10 kHz, 20 mA | 29.8 | 36.0 | | dB | sign-off run |
+| Regulation error, whole circuit | start-up, load steps, self-test | | 0.44 | 1.04 | % | sign-off run, function bench |
+| Start-up settling to 4 % | 1 ms supply ramp, no load | | 543 | 917 | us | sign-off run |
+| Window half-width at the output | either trip point, mismatch | 42.2 | | 58.5 | mV | sign-off run |
+| Held tap shift at LOAD_EN | referred to the output | | 0.18 | 0.35 | mV | sign-off run |
+| M17 peak current | 20 mA release | | 3.3 | | uA | sign-off run, load step bench |
+| Recovery to 10 mV | after a 20 mA release | | 6.3 | | ms | sign-off run, load step bench |
+| Model undershoot error | 0 to 20 mA step, model against transistors | | 4.3 | 4.3 | % | sign-off run, model bench |
 
-The dropout misses the specification's 250 mV at ss_cold by 3.4 mV, because
-the buffer's gate stops near 0.55 V there. Beyond these corners, with fast
-transistors at 5.0 V and 70 C but high resistors and capacitors, the
-undershoot reaches 110.5 mV, above the specification's 100 mV, in a run
-outside CI with `bench/design.toml` on the circuit of 878b0ae. The supply rejection misses the
-stretch goal of 40 dB at ss_cold and tt. The output voltage and the window are
-untrimmed.
+Every row of the specification is met at these corners. The supply
+rejection misses the stretch goal of 40 dB at ss_cold and tt. The output
+voltage and the window are untrimmed. The crossings of the ranges, run
+outside CI with `bench/design.toml`, are in the design notes.
 
 ## Self-test
 
@@ -96,8 +93,8 @@ comparator and a 1 mA bleed on VOUT. The sequencer counts the tester clock.
 
 | Step | Clock edge after TEST_EN is synchronised | Action |
 |---|---|---|
-| Bleed | 0 to 64 | The output settles on the 1 mA bleed |
-| Load | 64 | LOAD_EN rises, adds 10 mA and makes the window hold its middle tap |
+| Bleed | 0 to 256 | The output settles on the 1 mA bleed |
+| Load | 256 | LOAD_EN rises, adds 10 mA and makes the window hold its middle tap |
 | Read | 16 after LOAD_EN | The sequencer captures WIN_OK |
 | Decide | 2 after the read | test_done rises with test_pass |
 
@@ -108,10 +105,10 @@ removes the load.
 The sequencer's own bench runs the Verilator build of the logic in ngspice
 beside the Verilog-A model, with tester clocks of 100 kHz and 1 MHz, a good
 part, a part whose gate slews too slowly to recover, and a test cut short by
-TEST_EN. In the CI run above it counts 0 failures of 64 checks, and the Icarus
+TEST_EN. In the sign-off run above it counts 0 failures of 64 checks, and the Icarus
 reset test 0 unknown outputs. Through the stock OpenROAD flow on the
 sky130hd cells at a 1 MHz clock with a 5 % derate, the sequencer routes with
-0 violations, 798.4 ns of setup slack at the slow corner and 0.206 ns of hold
+0 violations, 798.3 ns of setup slack at the slow corner and 0.208 ns of hold
 slack at the fast corner.
 
 ## Main curves
@@ -120,9 +117,10 @@ The curves come from `make datasheet`, which runs the sweeps of
 `datasheet/sweep.sh` and draws them with `datasheet/plot.py`. That run is not
 part of CI. Its figures and its failures are listed in the datasheet record
 (`doc/datasheet_record.md`), which the plotting script writes. The recorded
-run was made on the circuit of commit 7054cfe, which the later commits leave
-unchanged, and its figures agree with the CI run above where both measure
-the same thing.
+run was made on the design of 882c7cf, and its figures agree with the
+sign-off run above where both measure the same thing. The dropout curves
+ramp the supply down over 34 ms at each load instead of sweeping it in DC,
+as the dropout bench does.
 
 ![Load and line regulation](datasheet/regulation.png)
 
@@ -143,12 +141,14 @@ the same thing.
 The error amplifier, the buffer and the overshoot network are drawn by one
 Magic script each. Each passes the kit's DRC and matches its schematic in LVS.
 
-The areas are those of the CI run of commit 67c9a75.
+The areas of the error amplifier and the buffer are those of `signoff run`
+on their configurations on the design of 882c7cf, and the overshoot
+network's those of the CI run of commit 67c9a75, since it has not changed.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| error_amp | 33834 um2 | 2096 fF |
-| buffer | 5439 um2 | 415 fF |
+| error_amp | 32492 um2 | 1823 fF |
+| buffer | 6906 um2 | 458 fF |
 | overshoot | 6234 um2 | 204 fF |
 
 ![Error amplifier layout](error_amp_layout.png)

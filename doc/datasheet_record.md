@@ -7,42 +7,42 @@ blocks are schematic.
 
 | Figure | Corner | Value | Command |
 |---|---|---|---|
-| Load regulation, 0 to 20 mA | tt | 0.160 mV/mA | signoff sim datasheet/datasheet.toml regulation --corner tt |
-| Line regulation, 2.1 to 5.0 V at 10 mA | tt | 1.608 mV/V | signoff sim datasheet/datasheet.toml regulation --corner tt |
-| Load regulation, 0 to 20 mA | ss_cold | 0.619 mV/mA | signoff sim datasheet/datasheet.toml regulation --corner ss_cold |
-| Line regulation, 2.1 to 5.0 V at 10 mA | ss_cold | 2.076 mV/V | signoff sim datasheet/datasheet.toml regulation --corner ss_cold |
-| Load regulation, 0 to 20 mA | ff_hot | 0.532 mV/mA | signoff sim datasheet/datasheet.toml regulation --corner ff_hot |
-| Line regulation, 2.1 to 5.0 V at 10 mA | ff_hot | 1.308 mV/V | signoff sim datasheet/datasheet.toml regulation --corner ff_hot |
-| Ground current at no load, tt, 0 C | 2.1 to 5.0 V | 0.819 to 0.878 uA (highest at 5.0 V) | signoff sim datasheet/datasheet.toml ground --corner tt_cold --at vdd=2.1,2.5,3.3,4.2,5.0 |
-| Ground current at no load, tt, 27 C | 2.1 to 5.0 V | 0.889 to 0.950 uA (highest at 5.0 V) | signoff sim datasheet/datasheet.toml ground --corner tt --at vdd=2.1,2.5,3.3,4.2,5.0 |
-| Ground current at no load, tt, 70 C | 2.1 to 5.0 V | 0.999 to 1.066 uA (highest at 5.0 V) | signoff sim datasheet/datasheet.toml ground --corner tt_hot --at vdd=2.1,2.5,3.3,4.2,5.0 |
-| Dropout at 1 mA, nominal at 3.3 V | tt | 19.2 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
-| Dropout at 5 mA, nominal at 3.3 V | tt | 70.9 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
-| Dropout at 10 mA, nominal at 3.3 V | tt | 111.1 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
-| Dropout at 15 mA, nominal at 3.3 V | tt | 140.7 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
-| Dropout at 20 mA, nominal at 3.3 V | tt | 165.0 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
-| Dropout at 1 mA, nominal at 3.3 V | ss_cold | 79.1 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
-| Dropout at 5 mA, nominal at 3.3 V | ss_cold | 155.3 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
-| Dropout at 10 mA, nominal at 3.3 V | ss_cold | 198.8 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
-| Dropout at 15 mA, nominal at 3.3 V | ss_cold | 229.0 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
-| Dropout at 20 mA, nominal at 3.3 V | ss_cold | 253.4 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
-| Dropout at 1 mA, nominal at 3.3 V | ff_hot | 6.6 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
-| Dropout at 5 mA, nominal at 3.3 V | ff_hot | 31.7 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
-| Dropout at 10 mA, nominal at 3.3 V | ff_hot | 59.8 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
-| Dropout at 15 mA, nominal at 3.3 V | ff_hot | 85.6 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
-| Dropout at 20 mA, nominal at 3.3 V | ff_hot | 110.6 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
-| Lowest phase margin, 0 to 20 mA | tt | 51.6 deg at 20 mA | signoff sim datasheet/datasheet.toml loop --corner tt |
-| Lowest phase margin, 0 to 20 mA | ss_cold | 46.6 deg at 5 mA | signoff sim datasheet/datasheet.toml loop --corner ss_cold |
-| Lowest phase margin, 0 to 20 mA | ff_hot | 51.7 deg at 20 mA | signoff sim datasheet/datasheet.toml loop --corner ff_hot |
-| Supply rejection at 10 kHz, 20 mA | tt | 37.4 dB | signoff sim datasheet/datasheet.toml psrr_curve --corner tt |
-| Supply rejection at 10 kHz, 20 mA | ss_cold | 21.7 dB | signoff sim datasheet/datasheet.toml psrr_curve --corner ss_cold |
-| Supply rejection at 10 kHz, 20 mA | ff_hot | 44.9 dB | signoff sim datasheet/datasheet.toml psrr_curve --corner ff_hot |
-| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | tt | 90.8 mV, 22.5 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner tt |
-| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | ss_cold | 67.9 mV, 26.6 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner ss_cold |
-| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | ff_hot | 94.9 mV, 20.9 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner ff_hot |
-| Start-up settling to 4 %, 1 ms supply ramp | tt | 561 us | signoff sim datasheet/datasheet.toml startup_wave --corner tt |
-| Start-up settling to 4 %, 1 ms supply ramp | ss_cold | 963 us | signoff sim datasheet/datasheet.toml startup_wave --corner ss_cold |
-| Start-up settling to 4 %, 1 ms supply ramp | ff_hot | 353 us | signoff sim datasheet/datasheet.toml startup_wave --corner ff_hot |
+| Load regulation, 0 to 20 mA | tt | 0.232 mV/mA | signoff sim datasheet/datasheet.toml regulation --corner tt |
+| Line regulation, 2.1 to 5.0 V at 10 mA | tt | 1.090 mV/V | signoff sim datasheet/datasheet.toml regulation --corner tt |
+| Load regulation, 0 to 20 mA | ss_cold | 0.387 mV/mA | signoff sim datasheet/datasheet.toml regulation --corner ss_cold |
+| Line regulation, 2.1 to 5.0 V at 10 mA | ss_cold | 1.549 mV/V | signoff sim datasheet/datasheet.toml regulation --corner ss_cold |
+| Load regulation, 0 to 20 mA | ff_hot | 0.457 mV/mA | signoff sim datasheet/datasheet.toml regulation --corner ff_hot |
+| Line regulation, 2.1 to 5.0 V at 10 mA | ff_hot | 0.806 mV/V | signoff sim datasheet/datasheet.toml regulation --corner ff_hot |
+| Ground current at no load, tt, 0 C | 2.1 to 5.0 V | 0.824 to 0.880 uA (highest at 5.0 V) | signoff sim datasheet/datasheet.toml ground --corner tt_cold --at vdd=2.1,2.5,3.3,4.2,5.0 |
+| Ground current at no load, tt, 27 C | 2.1 to 5.0 V | 0.893 to 0.952 uA (highest at 5.0 V) | signoff sim datasheet/datasheet.toml ground --corner tt --at vdd=2.1,2.5,3.3,4.2,5.0 |
+| Ground current at no load, tt, 70 C | 2.1 to 5.0 V | 1.002 to 1.068 uA (highest at 5.0 V) | signoff sim datasheet/datasheet.toml ground --corner tt_hot --at vdd=2.1,2.5,3.3,4.2,5.0 |
+| Dropout at 1 mA, nominal at 3.3 V | tt | 13.8 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
+| Dropout at 5 mA, nominal at 3.3 V | tt | 53.7 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
+| Dropout at 10 mA, nominal at 3.3 V | tt | 84.0 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
+| Dropout at 15 mA, nominal at 3.3 V | tt | 105.9 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
+| Dropout at 20 mA, nominal at 3.3 V | tt | 123.9 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner tt |
+| Dropout at 1 mA, nominal at 3.3 V | ss_cold | 72.3 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
+| Dropout at 5 mA, nominal at 3.3 V | ss_cold | 137.5 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
+| Dropout at 10 mA, nominal at 3.3 V | ss_cold | 177.3 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
+| Dropout at 15 mA, nominal at 3.3 V | ss_cold | 203.9 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
+| Dropout at 20 mA, nominal at 3.3 V | ss_cold | 223.1 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ss_cold |
+| Dropout at 1 mA, nominal at 3.3 V | ff_hot | 4.8 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
+| Dropout at 5 mA, nominal at 3.3 V | ff_hot | 24.7 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
+| Dropout at 10 mA, nominal at 3.3 V | ff_hot | 49.4 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
+| Dropout at 15 mA, nominal at 3.3 V | ff_hot | 73.8 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
+| Dropout at 20 mA, nominal at 3.3 V | ff_hot | 98.0 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
+| Lowest phase margin, 0 to 20 mA | tt | 52.1 deg at 20 mA | signoff sim datasheet/datasheet.toml loop --corner tt |
+| Lowest phase margin, 0 to 20 mA | ss_cold | 51.8 deg at 2 mA | signoff sim datasheet/datasheet.toml loop --corner ss_cold |
+| Lowest phase margin, 0 to 20 mA | ff_hot | 50.6 deg at 20 mA | signoff sim datasheet/datasheet.toml loop --corner ff_hot |
+| Supply rejection at 10 kHz, 20 mA | tt | 36.0 dB | signoff sim datasheet/datasheet.toml psrr_curve --corner tt |
+| Supply rejection at 10 kHz, 20 mA | ss_cold | 29.8 dB | signoff sim datasheet/datasheet.toml psrr_curve --corner ss_cold |
+| Supply rejection at 10 kHz, 20 mA | ff_hot | 46.7 dB | signoff sim datasheet/datasheet.toml psrr_curve --corner ff_hot |
+| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | tt | 76.8 mV, 15.8 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner tt |
+| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | ss_cold | 47.0 mV, 16.5 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner ss_cold |
+| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | ff_hot | 79.9 mV, 15.6 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner ff_hot |
+| Start-up settling to 4 %, 1 ms supply ramp | tt | 543 us | signoff sim datasheet/datasheet.toml startup_wave --corner tt |
+| Start-up settling to 4 %, 1 ms supply ramp | ss_cold | 917 us | signoff sim datasheet/datasheet.toml startup_wave --corner ss_cold |
+| Start-up settling to 4 %, 1 ms supply ramp | ff_hot | 352 us | signoff sim datasheet/datasheet.toml startup_wave --corner ff_hot |
 
 ## Failures
 

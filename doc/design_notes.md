@@ -285,6 +285,9 @@ fallback in any of its 90 runs, and the row is met at every corner (1.7425 to
 1.8455 V over 30 samples). The bench is unchanged, so the convergence is a
 property of the extracted netlist and not a fix. If a change brings the
 fallback back, its log shows "Transient op started" before the high point.
+The third round of the gate drive brought it back at ff_hot and 2.1 V, and
+the bench now steps the load through one transient instead (see "DC sweeps
+landed on false states" under the third round).
 
 ## Dropout lost to the boosted cascode
 
@@ -294,52 +297,60 @@ from 176 to 241 mV. At ss, 0 C and 5 V, a crossing run outside CI, it is
 251 mV, just over the limit. Widening M5/M6 from 4 to 8 um gave 222 mV at
 ss_cold and 226 mV at that crossing on the schematic, and 16 um gave 210 mV
 but cost 7 degrees on the break at E at ss_cold and 5 mA. The drawn cell
-still has 4 um, so the crossing stays listed.
+kept 4 um until the third round of the gate drive, which widened M5 and M6
+to 6 um.
 
 ## Crossings of the ranges
 
-Each block's shortest bench was run once at the four crossings of the
-specification's ranges, with the error amplifier, buffer and overshoot
-network simulated from their extraction. The command is
-`signoff sim bench/design.toml BENCH --corner CROSSING`, and the crossings
-are ss, 0 C, 5 V with high passives (ss_cold_high), ff, 70 C, 2.1 V with low
-passives (ff_hot_low), ss, 0 C, 2.1 V with low passives (ss_passives_low) and
-ff, 70 C, 5 V with high passives (ff_passives_high).
+Each block's shortest bench and the whole-regulator benches were run once at
+the four crossings of the specification's ranges, with the error amplifier,
+buffer and overshoot network simulated from their extraction, on the design
+of 882c7cf. The command is `signoff sim bench/design.toml BENCH --corner
+CROSSING`, and the crossings are ss, 0 C, 5 V with high passives
+(ss_cold_high), ff, 70 C, 2.1 V with low passives (ff_hot_low), ss, 0 C,
+2.1 V with low passives (ss_passives_low) and ff, 70 C, 5 V with high
+passives (ff_passives_high). The accuracy figures come from 30 fixed-seed
+mismatch samples at each crossing, through the project row
+`crossing_accuracy` of `bench/design.toml`, and every other figure from the
+nominal circuit.
 
 | Block | Bench and figure | Limit | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|
-| Loop | loop, lowest phase margin | at least 45 deg | 45.2 deg | 46.9 deg | 50.9 deg | 48.6 deg |
-| Buffer | buffer, largest peaking | at most 3 dB | 0.04 dB | 0.20 dB | 0.04 dB | 0.04 dB |
-| Pass device and buffer | dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 253.4 mV | 110.6 mV | 256.8 mV | 114.6 mV |
-| Whole regulator | startup, settling | at most 1000 us | 529 us | 830 us | 928 us | 367 us |
+| Loop | loop, lowest phase margin | at least 45 deg | 49.2 deg | 44.9 deg | 52.7 deg | 51.6 deg |
+| Buffer | buffer, largest peaking | at most 3 dB | 0.09 dB | 0.30 dB | 0.11 dB | 0.06 dB |
+| Pass device and buffer | dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 223.1 mV | 98.0 mV | 224.6 mV | 98.7 mV |
+| Whole regulator | startup, settling | at most 1000 us | 445 us | 829 us | 910 us | 352 us |
+| Whole regulator | startup, peak supply current | none | 102.4 mA | 17.0 mA | 30.0 mA | 47.6 mA |
 | Bias | bias, start | none | 47 us | 74 us | 85 us | 42 us |
 | Test load | test_load, load with bleed | none | 8.95 mA | 11.25 mA | 11.73 mA | 8.59 mA |
 | Overshoot network | discharge, M17 standing and peak | 100 to 250 nA, at least 1.5 uA | 192 nA, 3.68 uA | 116 nA, 2.05 uA | 192 nA, 3.40 uA | 116 nA, 2.22 uA |
 | Window comparator | window, half-width | 30 to 70 mV | 51.0 to 53.6 mV | 50.7 to 50.9 mV | 50.4 to 51.0 mV | 50.8 to 50.9 mV |
-| Whole regulator | quiescent, ground current at no load | at most 2 uA (at tt) | 0.904 uA | 1.052 uA | 1.147 uA | 0.850 uA |
-| Whole regulator | accuracy, 30 samples, lowest and highest VOUT | 1.728 to 1.872 V | 1.743 to 1.846 V | 1.768 to 1.841 V | 1.746 to 1.845 V | 1.767 to 1.841 V |
-| Whole regulator | load_step, undershoot over three edges | at most 100 mV | 88.1 mV | 76.7 mV | 58.7 mV | 110.5 mV |
-| Whole regulator | load_step, overshoot | at most 60 mV | 19.9 mV | 23.3 mV | 25.3 mV | 22.7 mV |
-| Whole regulator | psrr at 10 kHz, stretch | at least 40 dB | 32.8 dB | 54.3 dB | 20.6 dB | 42.3 dB |
-| Whole regulator | function, regulation and self-test | at most 4 %, 1 | 2.91 %, 1 | 0.66 %, 1 | 0.96 %, 1 | 0.51 %, 1 |
+| Whole regulator | quiescent, ground current at no load | at most 2 uA (at tt) | 0.908 uA | 1.052 uA | 1.170 uA | 0.850 uA |
+| Whole regulator | accuracy, 30 samples, lowest and highest VOUT | 1.728 to 1.872 V | 1.765 to 1.817 V | 1.774 to 1.822 V | 1.766 to 1.818 V | 1.770 to 1.822 V |
+| Whole regulator | load_step, undershoot over three edges | at most 100 mV | 71.7 mV | 72.4 mV | 48.8 mV | 92.3 mV |
+| Whole regulator | load_step, overshoot | at most 60 mV | 14.8 mV | 13.7 mV | 15.0 mV | 17.1 mV |
+| Whole regulator | load_step, first edge settling and second dip | targets only | 47.0 us, 41.9 mV | 27.7 us, 45.9 mV | 27.0 us, 23.5 mV | 44.3 us, 45.8 mV |
+| Whole regulator | psrr at 10 kHz, stretch | at least 40 dB | 33.4 dB | 46.0 dB | 29.6 dB | 46.0 dB |
+| Whole regulator | function, regulation and self-test | at most 4 %, 1 | 1.37 %, 1 | 0.32 %, 1 | 0.66 %, 1 | 0.71 %, 1 |
 
-Every block works at every crossing. The dropout misses at both slow
-crossings, where G stops near 0.55 V because the amplifier's boosted cascode
-holds E at about 0.2 V, and the low-side path cannot take G further from
-there. The dropout row was rerun after the change of its nominal output
-described below. Before it, with the nominal taken at each crossing's own
-supply, ss_cold_high read 263.6 mV and ss_passives_low 248.8 mV. A trial
-with ML9 doubled to 120 um gave 228.6 mV there with the buffer on its
-schematic, but the loop at ss_cold fell to 31.3 deg between 1 and 10 mA, so
-it was not kept. The case stays listed in the pending list.
+The dropout and the undershoot now meet their limits at every crossing, and
+both rows left the pending list. The dropout stays above the project's
+target of 200 mV at both slow crossings, with G at 0.50 V at the dropout
+point, and the undershoot at ff_passives_high stays above the target of
+80 mV. The loop at ff_hot_low reads 44.9 degrees, on the break at E between
+1 and 5 mA, where the low-side path holds G (see the operating points
+above). That
+crossing read 46.9 degrees before this round, 44.6 degrees with the drawn
+cells before CD was added, and 41.0 degrees with a 1 pF CD, so the case
+stays in the pending list as `crossings_phase_margin`. The supply rejection
+misses its stretch target at both slow crossings, as it does at ss_cold. At
+ss_cold_high the supply peaks at 102 mA while the 1 uF output charges from
+a 5 V ramp, since nothing limits the inrush yet.
 
-The whole-regulator benches were run at the crossings later, on the circuit
-of 878b0ae, with the same command and the same extracted cells. The accuracy figures come from 30
-fixed-seed mismatch samples at each crossing, through the project row
-`crossing_accuracy` of `bench/design.toml`, and every other figure from the
-nominal circuit. The undershoot misses at ff_passives_high (next note). The
-supply rejection at 10 kHz misses its stretch target at both slow crossings,
-as it does at ss_cold.
+The earlier crossings runs, on the circuits of 878b0ae and before, read a
+dropout of 253.4 and 256.8 mV at the two slow crossings and an undershoot of
+110.5 mV at ff_passives_high. The next note keeps the analysis of that
+undershoot.
 
 ## Undershoot at fast transistors with high resistors
 
@@ -370,8 +381,10 @@ The buffer's idle pull-up plays no part. A higher bias current for every
 block is no fix, because M17's standing current already reaches 192 nA at
 ss_cold against its limit of 250 nA, and the ground current would rise by
 the same factor. The amplifier's own currents could be raised in its
-schematic and layout, at a cost in ground current and offset. That has not
-been tried, and the case stays in the pending list.
+schematic and layout, at a cost in ground current and offset. That was not
+tried. After the third round of the gate drive the undershoot at that
+crossing is within its limit (crossings table above), and the case left the
+pending list.
 
 ## Dropout measured from the corner's supply
 
@@ -380,9 +393,10 @@ the plan defines it at 3.3 V. At ss_cold that supply is 2.1 V, where VOUT
 already sits 6 mV lower than at 3.3 V, so the 1 % limit fell with it and the
 dropout read 244.7 mV. The datasheet's dropout sweep, which starts at 3.3 V,
 found 253.4 mV for the same corner. The bench now sweeps down from 3.3 V at
-every corner, and the row misses at ss_cold by 3.4 mV. The cause is the gate
+every corner, and the row missed at ss_cold by 3.4 mV until the third round
+of the gate drive. The cause was the gate
 floor of the buffer at ss, 0 C (see the crossings above and the buffer's own
-row). The attempts on it so far are M5 and M6 widened to 8 um (222 mV with the
+row). The attempts on it before that round were M5 and M6 widened to 8 um (222 mV with the
 old nominal, schematic amplifier, but 7 degrees off the break at E), ML9
 doubled (31 degrees at ss_cold between 1 and 10 mA) and the low-side
 candidates of the second round, none of which moved the dropout.
@@ -492,7 +506,7 @@ transient and reads each level after 8 ms. The follower's current is M12's
 plus its shunt M14's, and the share is its part of the pull-down on G
 against the low-side path ML9. The circuit before is that of b8160be, with
 the same bench copied into a scratch checkout of it, and the circuit after
-is this round's, with MK3 at 1/8.
+is the design of 882c7cf.
 
 | Before | G | E | M12 | M14 | ML9 | M15 | Follower share |
 |---|---|---|---|---|---|---|---|
@@ -504,14 +518,14 @@ is this round's, with MK3 at 1/8.
 
 | After | G | E | M12 | M14 | ML9 | M15 | Follower share |
 |---|---|---|---|---|---|---|---|
-| 0 | 1.402 V | 0.650 V | 1.40 nA | 14.1 nA | 24.6 nA | 0.90 nA | 38.6 % |
-| 1 uA | 1.325 V | 0.628 V | 0.37 nA | 3.79 nA | 40.9 nA | 5.7 nA | 9.2 % |
-| 30 uA | 1.181 V | 0.564 V | 0.05 nA | 0.54 nA | 175 nA | 136 nA | 0.34 % |
+| 0 | 1.401 V | 0.650 V | 1.40 nA | 14.1 nA | 24.7 nA | 0.91 nA | 38.5 % |
+| 1 uA | 1.325 V | 0.628 V | 0.38 nA | 3.80 nA | 40.9 nA | 5.7 nA | 9.3 % |
+| 30 uA | 1.181 V | 0.564 V | 0.05 nA | 0.54 nA | 176 nA | 137 nA | 0.34 % |
 | 1 mA | 1.003 V | 0.426 V | 0.02 nA | 0.19 nA | 2.66 uA | 2.62 uA | 0.008 % |
-| 20 mA | 0.625 V | 0.251 V | 0.000 nA | 0.004 nA | 22.7 uA | 22.7 uA | 0 % |
+| 20 mA | 0.625 V | 0.251 V | 0.000 nA | 0.006 nA | 22.7 uA | 22.7 uA | 0 % |
 
 Before the rework the low-side path set G at every load at ss_cold. After
-it, the follower carries 39 % of the pull-down at no load and 9 % at 1 uA,
+it, the follower carries 38.5 % of the pull-down at no load and 9.3 % at 1 uA,
 and the path sets G from a few microamperes up. At 20 mA M15 carries
 22.7 uA instead of 31.2 uA, because MX holds its drain near the pass
 device's, and E sits 5 mV lower. At tt and ff_hot the follower carries more
@@ -580,14 +594,15 @@ clamp, the buffer's gain collapsed there, VOUT idled at 1.829 V and the load
 step bench could not place its third edge. At L = 1 um the follower's share
 at ss_cold and no load fell to 15 %. M12 is 20/0.7 with two fingers, and the
 clamp diodes MK1 and MK2 are 16 um wide so that E can rise to 4.3 V at no
-load at ff, 70 C and 5 V. VOUT idles at 1.8077 V there, 7.7 mV high, well
-inside the accuracy row.
+load at ff, 70 C and 5 V. VOUT idled at 1.8077 V there, 7.7 mV high, and
+at 1.8049 V once MK3 was halved (schematic operating points), well inside
+the accuracy row.
 
 ### Second dip after the first edge
 
-The first 0 to 20 mA edge now settles within 1 % in 31 to 39 us, but VOUT
-dips a second time by 31 to 45 mV below its final value, against the
-project's target of 5 mV. The dip comes from the boost. While BOOST charges
+The first 0 to 20 mA edge now settles within 1 % in 33 to 40 us at the
+corners, but VOUT dips a second time by 25 to 41 mV below its final value
+(sign-off run of 882c7cf), against the project's target of 5 mV. The dip comes from the boost. While BOOST charges
 CB over about 40 us, the rising fold currents pull FOLD_E down by about
 0.1 V, and the current this draws through Cc acts as an offset of about
 20 mV at FB until BOOST has settled. A smaller CB removed the dip but cut the
@@ -616,15 +631,20 @@ mismatch decks, 30 samples at tt on the schematic, gave these figures.
 | M7, M8 at 24/16 | -10.3 mV | 7.3 mV | -29.3 mV | 30.6 deg at ff_hot_low |
 | M3, M4 at 15/20 and M7, M8 at 48/16 | -13.7 mV | 6.4 mV | -31.3 mV | 17.3 deg at ff_hot_low |
 | Tail MT of two PB units, 100 nA | -5.9 mV | 4.8 mV | -17.6 mV | 46.5 deg at ff_hot |
+| Tail MT of two PB fingers at L = 5 um, about 75 nA | -8.2 mV | 5.8 mV | -22.8 mV | none seen |
 
-The mirror's pole cannot take more gate area. Doubling the tail doubles the
-input devices' transconductance, halves the fold currents' share at the
-input and raises the gain at tt from 35.7 dB to about 43 dB. The fold sinks keep
-their current, so the supply current is unchanged. The lowest margin at
-ff_hot fell from 53.5 to about 47 degrees on the schematic, at 30 to 100 uA,
-as the review of the plan predicted for a higher gain. MT is now two units,
-and `signoff/error_amp.toml` reads -14.7 to 0.5 mV over its 30 extracted
-samples.
+The mirror's pole cannot take more gate area. A larger tail raises the
+input devices' transconductance and lowers the fold currents' share at the
+input, and the fold sinks keep their current, so the supply current is
+unchanged. A doubled tail raised the gain at tt from 35.7 dB to about 43 dB,
+and the lowest margin at ff_hot fell from 53.5 to about 47 degrees on the
+schematic, at 30 to 100 uA, as the review of the plan predicted for a higher
+gain. A tail of about 75 nA, two fingers at L = 5 um, kept 52.5 degrees at
+ff_hot with the extracted buffer. A single finger of W = 1.5 or 2 um gives
+no more current than W = 1 um in the kit's model, so the extra current
+comes from a second finger. MT is now two fingers at L = 5 um, and
+`signoff/error_amp.toml` reads -21.5 to 1.8 mV over its 30 extracted
+samples on the design of 882c7cf.
 
 ### Margin of the loop under mismatch at ss_cold
 
@@ -653,8 +673,15 @@ The doubled tail divides the boost's differential current by twice the
 transconductance and lifts samples 8 and 9 above 45 degrees. A boost mirror
 with four times the area lifted sample 10 to 46 degrees, but cost 1.3 to
 2.6 degrees of the nominal margin at every corner, down to 45.5 degrees at
-ff_hot_low on the schematic, so it was not taken. The case stays in the
-pending list as `loop_mismatch`.
+ff_hot_low on the schematic, so it was not taken.
+
+The drawn design of 882c7cf, with the 75 nA tail and CD, was run the same
+way from its extraction (`signoff sim bench/design.toml loop --corner
+ss_cold --samples 10`). The extracted netlist has more devices, so its
+samples are other draws than the schematic's. Eight of the ten samples keep
+45 degrees or more, and samples 3 and 8 read 42.2 and 43.8 degrees, on the
+break at SENSE at 100 uA and on the break at E at 1 to 2 mA. The case stays
+in the pending list as `loop_mismatch`.
 
 ### Extracted wiring took 14 degrees at 20 mA
 
@@ -673,6 +700,7 @@ cell on its schematic, or with groups of wiring capacitors removed.
 | Extracted, with MCX | Extracted, first channel order | 41.3 deg |
 | Schematic, with MCX | Extracted, first channel order, without the wiring capacitors on CASCODE | 53.8 deg |
 | Extracted, with MCX | Extracted, channels reordered | 46.5 deg |
+| Extracted, with MCX | Extracted, channels reordered, with CD | 52.1 deg |
 
 Two couplings were at work. In the buffer, M12's own source and drain
 strips put 8.7 fF from G onto X, and the 8 times mirror M14 returns what
@@ -680,11 +708,16 @@ reaches X to G. MCX, a 8/4 NMOS gate on X, holds X down against it. In the
 amplifier, E and MIRROR ran beside CASCODE, which the 50 nA diode MB2 holds
 at high impedance, so E moved the gates of M5 and M6 through 6 fF and
 13 fF. The channels now keep E last beside GND and both nets off CASCODE,
-which left 2.9 fF and 2.8 fF. A 1 pF gate capacitor on CASCODE gave
-52.5 degrees at tt and 50.6 degrees at ff_hot, but 41.0 degrees at ff, 70 C,
-2.1 V with low passives, against 44.6 degrees without it, so it was not
-kept. The lowest margin of the drawn design is 46.5 degrees at tt and
-ff_hot.
+which left 2.9 fF and 2.8 fF. With the channels reordered, the lowest
+margin was 46.5 degrees at tt and ff_hot in the sign-off run of fb61ba7,
+and the crossings read 42.3 degrees at ss, 0 C, 5 V with high passives.
+A 1 pF gate capacitor on CASCODE then gave 52.5 degrees at tt and 50.6
+degrees at ff_hot, but 41.0 degrees at ff, 70 C, 2.1 V with low passives,
+against 44.6 degrees without it. An ideal 0.3 pF gave 52.4, 51.2, 49.2 and
+44.9 degrees at tt, ff_hot, ss, 0 C, 5 V with high passives and ff, 70 C,
+2.1 V with low passives. CD, a 0.3 pF MIM capacitor from CASCODE to GND
+beside CE, is now drawn, and `signoff sim` of the extracted loop reads 52.1,
+51.8 and 50.6 degrees at tt, ss_cold and ff_hot.
 
 ### DC sweeps landed on false states
 
@@ -766,9 +799,13 @@ ML9 run between their sources and drains.
 | E, G and PB apart, GND under G | 0.2 fF | 10.1 fF | 17.4 fF | 46.6 deg |
 
 The margins come from `signoff sim signoff/invarail.toml loop --corner
-ss_cold` with the extracted buffer and amplifier. The drawn buffer is 75.4 um
-by 72.1 um (5439 um2), with 415 fF of extracted wiring, of which 83 fF is on
-G and 26 fF on E.
+ss_cold` with the extracted buffer and amplifier. That drawing was 75.4 um
+by 72.1 um (5439 um2), with 415 fF of extracted wiring, of which 83 fF was
+on G and 26 fF on E. The buffer of the third round keeps the same rules. It
+is 84.7 um by 81.5 um (6906 um2), with 458 fF of wiring, 0.20 fF from E to
+PB, 7.1 fF from E to the inner nets and 19.8 fF from G to the inner nets,
+2.6 fF of it to M15_DRAIN, in the extraction of the sign-off run of
+882c7cf.
 
 ## Sequencer bench ran without its sequencer
 
@@ -964,7 +1001,7 @@ In `bench/model.py`, `run_buffer_drive` reads MD's current and BOOST,
 in `coupling_swing`. `fit` turns the readings into the card.
 
 The main figures of the fit follow. They come from the sign-off run
-`signoff run signoff/invarail.toml` on the design of fb61ba7, with the error
+`signoff run signoff/invarail.toml` on the design of 882c7cf, with the error
 amplifier, the buffer and the overshoot network extracted and every other
 block from its schematic. Each corner's decks, logs and fitted card (in
 `model_step.sp`) are in `build/signoff/invarail/spec/model/CORNER/`.
@@ -972,16 +1009,16 @@ block from its schematic. Each corner's decks, logs and fitted card (in
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | `amp_gain`, no load / 20 mA | 99.3 / 229 | 68.3 / 27.5 | 52.2 / 367 |
-| `amp_pole1`, no load / 20 mA | 3.10 / 31.4 kHz | 3.16 / 123 kHz | 8.41 / 27.4 kHz |
-| `amp_pole2` | 461 kHz | 535 kHz | 453 kHz |
-| `amp_coupling`, no load / 20 mA | 19.3 / 15.4 | 19.0 / 10.2 | 19.2 / 16.6 |
-| `amp_coupling_pole`, no load / 20 mA | 58.2 kHz / 1.07 MHz | 67.6 kHz / 1.51 MHz | 57.5 kHz / 1.06 MHz |
-| `amp_coupling_swing` | 33.3 mV | 34.3 mV | 36.9 mV |
+| `amp_pole1`, no load / 20 mA | 3.10 / 31.1 kHz | 3.16 / 114 kHz | 8.41 / 27.3 kHz |
+| `amp_pole2` | 419 kHz | 469 kHz | 428 kHz |
+| `amp_coupling`, no load / 20 mA | 19.2 / 15.6 | 18.8 / 10.3 | 19.1 / 16.6 |
+| `amp_coupling_pole`, no load / 20 mA | 59.6 kHz / 1.33 MHz | 70.8 kHz / 1.86 MHz | 58.2 kHz / 1.33 MHz |
+| `amp_coupling_swing` | 34.7 mV | 37.8 mV | 37.7 mV |
 | `amp_offset`, no load / 20 mA | -1.66 / -3.92 mV | -5.01 / -6.61 mV | 1.86 / -2.46 mV |
 | `amp_rest`, no load / 20 mA | 2.116 / 1.047 V | 0.646 / 0.249 V | 4.226 / 3.098 V |
 | `boost_standing`, `boost_slope` | 6.26 pA, 8.68e-6 | 15.4 pA, 7.45e-6 | 5.54 pA, 10.3e-6 |
 | `boost_swing` | 55.5 mV | 52.2 mV | 60.1 mV |
-| `boost_capacitance` | 11.4 pF | 12.7 pF | 10.3 pF |
+| `boost_capacitance` | 11.4 pF | 12.6 pF | 10.3 pF |
 | `buffer_gain` | 0.70 | 1.93 | 0.70 |
 | `buffer_source`, `buffer_source_slope` | 52 nA, 1.07e-3 | 40 nA, 1.18e-3 | 73 nA, 0.88e-3 |
 | `buffer_sink` | 1.73 mA | 0.35 mA | 4.26 mA |
@@ -1008,11 +1045,11 @@ bench reads its first step.
 
 | Corner | Transistors | Model | Error | Limit |
 |---|---|---|---|---|
-| tt | 77.33 mV | 80.14 mV | 3.6 % | at most 15 % |
-| ss_cold | 47.87 mV | 48.77 mV | 1.9 % | at most 15 % |
-| ff_hot | 80.08 mV | 79.27 mV | 1.0 % | at most 15 % |
+| tt | 76.71 mV | 79.98 mV | 4.3 % | at most 15 % |
+| ss_cold | 46.99 mV | 48.58 mV | 3.4 % | at most 15 % |
+| ff_hot | 79.66 mV | 79.43 mV | 0.3 % | at most 15 % |
 
-The model_agreement row of the run reads 3.627 % at tt, its worst corner.
+The model_agreement row of the run reads 4.264 % at tt, its worst corner.
 The model now carries the boost's settling through CB, but the bench prints
 only the undershoot, so the run gives no figure for the recovery after it.
 
@@ -1021,8 +1058,9 @@ only the undershoot, so the run gives no figure for the recovery after it.
 `tests/faults/pass_device_width.patch` gives the pass device 10 parallel
 devices instead of 30, so it is 1 mm wide instead of 3 mm. The faults check
 of the same sign-off run says the phase margin row catches it, with
-32.5 degrees at ff_hot against a limit of 45 degrees. Without the fault the
-lowest margin of that run is 46.5 degrees, at tt.
+35.9 degrees at ff_hot against a limit of 45 degrees. Without the fault the
+lowest margin of that run is 50.6 degrees, at ff_hot, and the lowest at tt
+is 52.1 degrees.
 
 The model bench shows the fault in the pass device's fit. The figures below
 come from an earlier run of the model bench at tt on the schematic netlists,
@@ -1083,9 +1121,10 @@ With a static pull-down the model's G fell 1.6 us ahead of the transistors
 at ss_cold, and the error was 15.5 %. At ss_cold the low-side path pulls G
 through LOW_GATE, which charges with the path's own nanoamperes, so the
 buffer's transconductance had a corner at 14 kHz at no load against 224 kHz
-at tt. In the sign-off run of the behavioural model section it is 7.9 kHz
-at ss_cold against 89 kHz at tt. The pull-down now follows its static value
-in the log domain with that corner, and the error at ss_cold fell to 8.6 %.
+at tt. In the sign-off run of 882c7cf, which the behavioural model section
+quotes, it is 7.9 kHz at ss_cold against 89 kHz at tt. The pull-down now
+follows its static value in the log domain with that corner, and the error
+at ss_cold fell to 8.6 %.
 
 ## Inner nodes of the model
 
@@ -1099,7 +1138,7 @@ With the amplifier fitted at the middle of E's swing, `amp_pole1` rose tenfold
 at 20 mA while the gain rose too, and the model's loop held a 13 mV
 oscillation at tt and 17 mV at ff_hot that had not died out after 2 ms. The
 middle of the swing is not where the loop holds E (2.12 V at no load and
-1.05 V at 20 mA at tt in the sign-off run of the behavioural model section).
+1.05 V at 20 mA at tt in the sign-off run of 882c7cf).
 The bench now takes both amplifier runs at those points of E, and the model
 then settled within 2 mV of its loaded VOUT by 40 us after the edge at every
 corner.

@@ -5,7 +5,7 @@ E and the 3 mm pass device. This page describes the reworked drive, from the
 follower that sets G at light load to the low-side path that takes G down to
 the dropout point. The page was the plan that the review of the gate drive
 read before the cells were drawn (design review, section "Review of the pass
-gate drive"), and it now describes the drawn design of fb61ba7. Figures
+gate drive"), and it now describes the drawn design of 882c7cf. Figures
 marked "schematic" come from `signoff sim ... --schematic`, and the others
 from `signoff run signoff/invarail.toml` on that design, with the buffer and
 the amplifier extracted.
@@ -55,14 +55,17 @@ VOUT on a load edge, goes from about 25 to about 31 before wiring, while the
 corner gm(M5)/Cc of the inner loop through Cc nearly doubles. M5 and M6 are 6 um wide
 instead of 4 um, which lowers the floor of E under the boost. The clamp
 diodes MK1 and MK2 are 16 um wide instead of 4 um, because the follower's
-lower source-gate voltage needs E up to 4.3 V at no load at ff, 70 C and 5 V. MK3
-is 1/8 instead of 1/4, so the stack carries 25 nA and the clamp sits about
-80 mV higher at ff, 70 C and 5 V. The tail MT is two PB units instead of
-one, 100 nA instead of 50 nA. The fold sinks keep their current, so the
-supply current does not change, and the offset that the fold sinks and the
-mirror M7 and M8 refer to the input is halved. These three changes came
-from the review of this page (design review, section "Review of the pass
-gate drive").
+lower source-gate voltage needs E up to 4.3 V at no load at ff, 70 C and
+5 V. MK3 is 1/8 instead of 1/4, so the stack carries 25 nA and the clamp
+sits about 80 mV higher at ff, 70 C and 5 V. The tail MT is two PB fingers
+at L = 5 um, about 75 nA instead of 50 nA. The fold sinks keep their
+current, so the supply current does not change, and the offset that the
+fold sinks and the mirror M7 and M8 refer to the input falls by about a
+third. CD, a 0.3 pF MIM capacitor, holds the cascode bias CASCODE against
+what E and MIRROR couple into it through the wiring. These four changes
+came from the review of this page and from the runs of the drawn cells
+(design review, section "Review of the pass gate drive", and the design
+notes).
 
 The pass device stays at 3 mm. A DC run of it at ss, 0 C, with 195 mV from VIN
 to VOUT and G at 0.3 V, carries 26.7 mA, so 3 mm meets 200 mV less the 5 mV
@@ -79,9 +82,9 @@ ss_cold, schematic, from `signoff sim bench/design.toml operating_point
 
 | ss_cold | G | E | Follower | Low-side | M15 | Follower share |
 |---|---|---|---|---|---|---|
-| 0 | 1.402 V | 0.650 V | 15.5 nA | 24.6 nA | 0.90 nA | 38.6 % |
-| 1 uA | 1.325 V | 0.628 V | 4.2 nA | 40.9 nA | 5.7 nA | 9.2 % |
-| 30 uA | 1.181 V | 0.564 V | 0.6 nA | 175 nA | 136 nA | 0.3 % |
+| 0 | 1.401 V | 0.650 V | 15.5 nA | 24.7 nA | 0.91 nA | 38.5 % |
+| 1 uA | 1.325 V | 0.628 V | 4.2 nA | 40.9 nA | 5.7 nA | 9.3 % |
+| 30 uA | 1.181 V | 0.564 V | 0.6 nA | 176 nA | 137 nA | 0.3 % |
 | 1 mA | 1.003 V | 0.426 V | 0.2 nA | 2.66 uA | 2.62 uA | 0 % |
 | 20 mA | 0.625 V | 0.251 V | 0 | 22.7 uA | 22.7 uA | 0 % |
 
@@ -97,21 +100,20 @@ about 30 uA (35 % follower share at 30 uA, 1.2 % at 1 mA).
 | Row | Drawn, extracted | Limit |
 |---|---|---|
 | Dropout at tt, ss_cold, ff_hot | 123.9, 223.1, 98.0 mV | at most 250 mV |
-| Lowest phase margin, both breaks | 46.5 deg at tt and ff_hot, 49.3 deg at ss_cold | at least 45 deg |
-| Undershoot, worst of three edges | 84.2 mV at tt | at most 100 mV |
+| Lowest phase margin, both breaks | 52.1, 51.8, 50.6 deg at tt, ss_cold, ff_hot | at least 45 deg |
+| Undershoot, worst of three edges | 83.8 mV at tt | at most 100 mV |
 | Overshoot | 16.5 mV at ss_cold | at most 60 mV |
 | Ground current at tt | 0.908 uA | at most 2 uA, stretch 1 uA |
 | Start-up at ss_cold | 917 us | at most 1000 us |
 | Buffer gate floor at ss_cold | 0.275 V | at most 0.3 V |
 
-The first 0 to 20 mA edge settles within 1 % in 39.0 us at tt, with a second
-dip of 41.4 mV. The dip comes from the boost. While BOOST charges CB over
+The first 0 to 20 mA edge settles within 1 % in 38.9 us at tt, with a second
+dip of 40.7 mV. The dip comes from the boost. While BOOST charges CB over
 about 40 us, the rising fold currents pull FOLD_E down by about 0.1 V, and
 the current that this draws through Cc acts as a 20 mV offset at FB until
-BOOST has settled. On the schematic the loop kept 50.5 degrees at ss_cold
-and 53.5 degrees at ff_hot with the 50 nA tail. The 75 nA tail and the
-drawn wiring cost the margin down to 46.5 degrees, and the design notes give
-the runs.
+BOOST has settled. The drawn wiring first took the margin at 20 mA down to
+46.5 degrees, until the channels of the amplifier were reordered and CD was
+added, and the design notes give the runs.
 
 ## Self-test hold
 
