@@ -31,7 +31,7 @@ array set unit {
 # Routing channels: top track, then the nets from top to bottom
 # E runs last, beside GND, and neither E nor MIRROR runs beside CASCODE, whose
 # 50 nA diode leaves it at high impedance. 6 fF from E and 13 fF from MIRROR
-# into CASCODE cost the loop 14 degrees at tt and 20 mA through M5 and M6.
+# into CASCODE cost the loop about 12 degrees at tt and 20 mA through M5 and M6.
 set track_pitch 1.2
 array set channel {
     fold  {4.6   NB FOLD_E FOLD_D GND}

@@ -92,7 +92,7 @@ C {lab_pin.sym} 960 -170 0 1 {name=l33 sig_type=std_logic lab=LOW_BIAS}
 C {lab_pin.sym} 920 -140 0 0 {name=l34 sig_type=std_logic lab=LOW_BIAS}
 C {lab_pin.sym} 960 -110 0 1 {name=l35 sig_type=std_logic lab=LOW_STACK}
 C {lab_pin.sym} 960 -140 0 1 {name=l36 sig_type=std_logic lab=GND}
-T {upper diode of the ground reference, 1.5 wide so the stack fits under 2 V} 880 -90 0 0 0.15 0.15 {}
+T {upper diode of the ground reference, 1.5 wide to lower the stack, which still sags below 2.1 V at ss, 0 C} 880 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 -140 0 0 {name=ML3 W=1.5 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

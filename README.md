@@ -67,8 +67,8 @@ LOAD_EN stays within the 2 mV of hold error over the 16 cycles to the read,
 0.125 mV/us at 1 MHz and 0.0125 mV/us at 100 kHz. It is at most
 0.0008 mV/us after a 20 mA release at 1 MHz, 0.0117 mV/us from an idle
 output at 1 MHz and 0.000003 mV/us at 100 kHz. A bleed of 64 cycles would
-still have passed the idle case at tt (0.085 mV/us on the circuit before the
-gate drive's rework), so the limit guards the hold error, not the bleed's
+still have passed the idle case at tt (0.085 mV/us in a `function_idle`
+run at tt with the 64-cycle sequencer, on the circuit of b8160be), so the limit guards the hold error, not the bleed's
 length. `signoff/error_amp.toml`, `signoff/buffer.toml` and
 `signoff/overshoot.toml` end SIGNOFF PASS, with DRC and LVS clean.
 
@@ -310,7 +310,8 @@ the design of fb61ba7, whose buffer 882c7cf keeps.
 |---|---|---|---|---|---|
 | Lowest G with E at its floor | at most 0.3 V | 0.033 V | 0.275 V | 0.024 V | met |
 
-The schematic gives 0.237 V at ss_cold. Magic extracts each finger as its
+The schematic gives 0.237 V at ss_cold (`signoff sim signoff/buffer.toml
+pulldown --corner ss_cold --schematic`). Magic extracts each finger as its
 own device, and the kit's model gives a few millivolts more gate floor for
 each split device than for one device with several fingers.
 

@@ -574,7 +574,8 @@ degrees. M15 at 1/2000 and 1/3000 of the pass device instead of 1/1000 took
 the follower's current away at heavy load, and the margin collapsed too. MX,
 a PMOS with its gate on ground in M15's drain, now holds M15 in the triode
 region with the pass device once G falls below a threshold. At 20 mA, 2.1 V
-and ss, 0 C, M15 carries 22.6 uA instead of 30.9 uA. A narrower MX, 0.42 to
+and ss, 0 C, M15 carries 22.7 uA instead of 31.2 uA (operating points
+above). A narrower MX, 0.42 to
 0.8 um wide, lowered the gate floor further but cost margin, so MX is 1/0.5.
 
 ### A longer low-side mirror slowed LOW_GATE
@@ -693,14 +694,16 @@ cell on its schematic, or with groups of wiring capacitors removed.
 
 | Buffer | Amplifier | Lowest margin at tt |
 |---|---|---|
-| Extracted, first drawing | Schematic | 41.5 deg |
-| Extracted, without wiring capacitors | Schematic | 55.0 deg |
-| Extracted, without the 8.7 fF from G to X | Schematic | 54.3 deg |
-| Extracted, 25 fF more on X | Schematic | 54.3 deg |
+| Extracted, first drawing | Schematic, 100 nA tail | 41.5 deg |
+| Extracted, without wiring capacitors | Schematic, 100 nA tail | 55.0 deg |
+| Extracted, without the 8.7 fF from G to X | Schematic, 100 nA tail | 54.3 deg |
+| Extracted, 25 fF more on X | Schematic, 100 nA tail | 54.3 deg |
 | Extracted, with MCX | Extracted, first channel order | 41.3 deg |
 | Schematic, with MCX | Extracted, first channel order, without the wiring capacitors on CASCODE | 53.8 deg |
 | Extracted, with MCX | Extracted, channels reordered | 46.5 deg |
 | Extracted, with MCX | Extracted, channels reordered, with CD | 52.1 deg |
+| Extracted, MCX taken out | Extracted, channels reordered, with CD | 52.2 deg |
+| Extracted, MCX taken out | Schematic, 75 nA tail, with CD | 55.9 deg |
 
 Two couplings were at work. In the buffer, M12's own source and drain
 strips put 8.7 fF from G onto X, and the 8 times mirror M14 returns what
@@ -718,6 +721,14 @@ against 44.6 degrees without it. An ideal 0.3 pF gave 52.4, 51.2, 49.2 and
 2.1 V with low passives. CD, a 0.3 pF MIM capacitor from CASCODE to GND
 beside CE, is now drawn, and `signoff sim` of the extracted loop reads 52.1,
 51.8 and 50.6 degrees at tt, ss_cold and ff_hot.
+
+MCX was added while the amplifier still had the 100 nA tail. With the 75 nA
+tail and CD of 882c7cf, taking MCX out of the extracted buffer moves the
+lowest margin by under 0.2 degrees at tt, ss_cold, ff_hot and ff, 70 C,
+2.1 V with low passives, so it no longer buys anything measurable. It stays
+drawn until the buffer is next changed, since taking it out means another
+layout and sign-off of every figure quoted here for a few tens of square
+microns.
 
 ### DC sweeps landed on false states
 

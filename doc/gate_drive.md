@@ -31,7 +31,8 @@ high, MX is a closed switch and M15 is diode-connected as before. When G falls
 below about one threshold, MX holds M15's drain near 1.7 V, close to the pass
 device's own drain, so M15 copies the pass device in the triode region
 instead of overcopying it in saturation. At 20 mA and 2.1 V at ss, 0 C, M15
-carries 22.6 uA instead of 30.9 uA, and the low-side path has less pull-up to
+carries 22.7 uA instead of 31.2 uA (operating points below and in the design
+notes), and the low-side path has less pull-up to
 overcome at the dropout point.
 
 | Device | Size (W/L um, fingers) | Role |
@@ -42,7 +43,7 @@ overcome at the dropout point.
 | M15 | 3/0.5, 2 | 1/1000 copy of the pass device |
 | MX | 1/0.5 | Drain limiter of M15, gate on ground |
 | M16, MLIMIT | 0.42/2, 10/1 | Load sense for the amplifier's boost |
-| MCX | 8/4 | Gate capacitor on X, against the coupling from G through M12's wiring |
+| MCX | 8/4 | Gate capacitor on X, against the coupling from G through M12's wiring, no measurable effect in the final design (design notes) |
 | ML1, ML2, ML3 | 1/4, 1.5/4, 1.5/4 | 50 nA reference stack for LOW_SOURCE |
 | ML4, MLS | 200/0.5, 20 fingers; 1/8 | Follower and its 25 nA sink |
 | ML5 | 30/0.5, 3 | Low-side input on E |
