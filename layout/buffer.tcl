@@ -22,6 +22,9 @@ array set device {
     ML9    {nfet 30   0.5 3  3 GND         LOW_GATE  G           GND}
 }
 
+# MIM capacitor above the rows: side, and the nets of the top and bottom plates
+set mim {CLS 17.5 LOW_SOURCE GND}
+
 # Dummies: the device whose finger they copy, every terminal on its body
 array set dummy {
     DUMMY_M14    M14
@@ -264,6 +267,7 @@ foreach {row entries} $rows {
     set y [expr {$row_y($row) + $half + $channel_clearance + $ring_clearance}]
     set previous_type $type
 }
+set rows_top $y
 
 # Place every unit and bring its terminals to its row's channel
 # Each unit's gates meet on a metal 1 bar along the lower contacts, which ends
@@ -327,6 +331,23 @@ foreach {row entries} $rows {
     }
 }
 puts "buffer: units placed and wired to their channels"
+
+# Place CLS above the rows and join its plates to their trunks
+# The top plate's bar runs above the capacitor and the bottom plate's bar
+# below it, so the GND trunk ends under the LOW_SOURCE bar that crosses it.
+lassign $mim name side top_net bottom_net
+set cap_x [expr {$row_start + $side / 2.0}]
+set bottom_bar [expr {$rows_top + 1.0}]
+set cap_y [expr {$bottom_bar + 1.5 + $side / 2.0}]
+set top_bar [expr {$cap_y + $side / 2.0 + 1.5}]
+place $name cap_mim_m3_1 $cap_x $cap_y w $side l $side
+foreach {net x from level} [list \
+        $top_net [expr {$cap_x - 0.73}] $cap_y $top_bar \
+        $bottom_net [expr {$cap_x + $side / 2.0 + 0.67}] [expr {$cap_y - $side / 2.0}] $bottom_bar] {
+    rect metal4 [expr {$x - 0.26}] [expr {min($from, $level) - 0.3}] [expr {$x + 0.26}] [expr {max($from, $level) + 0.3}]
+    rect metal4 [expr {$trunk($net) - 0.3}] [expr {$level - 0.3}] [expr {$x + 0.26}] [expr {$level + 0.3}]
+    lappend trunk_ends($net) $level
+}
 
 # Run each GND shield under the whole of its G track
 foreach {row entries} $rows {

@@ -24,13 +24,13 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     // Error amplifier, FB to E, at no load and with the boost of the reference load
     parameter real amp_gain = 99.3451 from (0:inf);
     parameter real amp_gain_heavy = 228.668 from (0:inf);
-    parameter real amp_pole1 = 3098.06 from (0:inf);
-    parameter real amp_pole1_heavy = 31143 from (0:inf);
-    parameter real amp_pole2 = 419296 from (0:inf);
-    parameter real amp_coupling = 19.2082 from [0:inf);
-    parameter real amp_coupling_heavy = 15.616 from [0:inf);
+    parameter real amp_pole1 = 3097.64 from (0:inf);
+    parameter real amp_pole1_heavy = 31141.4 from (0:inf);
+    parameter real amp_pole2 = 411520 from (0:inf);
+    parameter real amp_coupling = 19.196 from [0:inf);
+    parameter real amp_coupling_heavy = 15.6421 from [0:inf);
     parameter real amp_coupling_pole = 59566.2 from (0:inf);
-    parameter real amp_coupling_pole_heavy = 1.33352e+06 from (0:inf);
+    parameter real amp_coupling_pole_heavy = 1.31826e+06 from (0:inf);
     parameter real amp_coupling_swing = 0.0347476 from (0:inf);
     parameter real amp_offset = -0.001655;
     parameter real amp_offset_heavy = -0.003915;
@@ -50,7 +50,7 @@ module invarail(VIN, VOUT, SENSE, GND, VREF, TEST_EN, LOAD_EN, WIN_OK);
     parameter real buffer_sink_slope = 0 from [0:inf);
     parameter real buffer_linear = 0.0328813 from (0:inf);
     parameter real buffer_pole = 89125.1 from (0:inf);
-    parameter real gate_capacitance = 2.12428e-12 from (0:inf);
+    parameter real gate_capacitance = 2.12421e-12 from (0:inf);
 
     // Pass device, EKV-like PMOS with its width in the specific current
     parameter real pass_specific = 0.0015558 from (0:inf);

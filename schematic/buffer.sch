@@ -165,3 +165,7 @@ C {lab_pin.sym} 1560 120 0 0 {name=l165 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1600 150 0 1 {name=l166 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1600 120 0 1 {name=l167 sig_type=std_logic lab=GND}
 T {gate capacitor on X, holds down the coupling from G through M12's own wiring, which the 8x mirror would return to G} 1520 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 120 0 0 {name=CLS model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 90 0 1 {name=l168 sig_type=std_logic lab=LOW_SOURCE}
+C {lab_pin.sym} 1900 150 0 1 {name=l169 sig_type=std_logic lab=GND}
+T {about 0.6 pF, bypasses ML4's degeneration of ML5 near the loop's crossover, a lead that offsets the pole on G where the low-side path holds it} 1840 170 0 0 0.15 0.15 {}
