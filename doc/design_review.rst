@@ -8,7 +8,8 @@ amplifier's new load-tracking bias, a change of the architecture, was
 reviewed again from the specification and the changed plan alone. The
 reworked gate drive was reviewed in the same way before it was drawn, and
 the shared review's findings on the drawn core and on the plan of the gate
-drive are answered in the last two sections. The table gives each
+drive are answered in the two sections after it. The last section holds
+a case that the loop bench found at the crossings of the ranges. The table gives each
 finding with its failing case, its severity, the fix in the design and the
 bench or row that now covers it. Rows are named as in the specification's
 table, and benches as in the sign-off configuration. Figures come from
@@ -426,3 +427,25 @@ in each row.
      - The page "Invarail pass gate drive" now gives 9.0 pF, 0.30 pF and
        31, from an AC run of the kit's MIM model at tt.
      - Reading.
+
+Loop at the crossings
+---------------------
+
+The loop bench, run at the crossings of 2.1 and 5.0 V with 0 and 70 C,
+found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - tt and ss, 2.1 V, 70 C, 20 mA: 44.8 and 44.4 deg, with the low-side
+       path holding G.
+     - serious
+     - CLS, 0.6 pF on LOW_SOURCE, bypasses ML4's degeneration of ML5.
+     - ``crossing_phase_margin`` row at ten crossings.

@@ -26,7 +26,7 @@ The datasheet, with the electrical characteristics and the main curves, is
 ## Results
 
 Every figure below comes from `signoff run signoff/invarail.toml` on the
-design of 882c7cf, and `.ci/run` repeats that run on a fresh clone. The error
+design of e2702dc, and `.ci/run` repeats that run on a fresh clone. The error
 amplifier, the buffer and the overshoot network are simulated from their
 extracted layouts, and every other block from its schematic netlist, so
 signoff words the rows as met on the schematic. The accuracy and window rows
@@ -40,18 +40,18 @@ low resistors and capacitors at 5.0 V and 70 C.
 | Ground current at no load, 3.3 V | at most 2 uA | 0.908 uA | | | met |
 | Ground current, stretch | at most 1 uA | 0.908 uA | | | met |
 | Dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 123.9 mV | 223.1 mV | 98.0 mV | met |
-| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 52.1 deg | 51.8 deg | 50.6 deg | met |
-| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.11 dB | 0.22 dB | 0.06 dB | met |
-| Undershoot, 0 to 20 mA, worst of three edges | at most 100 mV | 83.8 mV | 55.8 mV | 80.3 mV | met |
+| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 51.9 deg | 59.4 deg | 50.5 deg | met |
+| Buffer peaking, 0 to 20 mA | at most 3 dB | 0.11 dB | 1.30 dB | 0.06 dB | met |
+| Undershoot, 0 to 20 mA, worst of three edges | at most 100 mV | 83.8 mV | 52.9 mV | 80.3 mV | met |
 | Overshoot, 20 mA to 0 | at most 60 mV | 15.8 mV | 16.5 mV | 15.6 mV | met |
-| Output accuracy | 1.728 to 1.872 V | 1.770 to 1.818 V | 1.765 to 1.817 V | 1.774 to 1.822 V | met |
+| Output accuracy | 1.728 to 1.872 V | 1.768 to 1.815 V | 1.760 to 1.813 V | 1.770 to 1.819 V | met |
 | Window half-width | 30 to 70 mV | 43.1 to 57.3 mV | 42.2 to 57.2 mV | 44.1 to 58.5 mV | met |
 | Supply rejection at 10 kHz, stretch | at least 40 dB | 36.0 dB | 29.8 dB | 46.7 dB | missed |
 | Regulation, whole circuit, typical | at most 4 % | 0.44 % | | | met |
-| Regulation, whole circuit | at most 4 % | 0.44 % | 0.82 % | 1.04 % | met |
+| Regulation, whole circuit | at most 4 % | 0.44 % | 0.82 % | 1.05 % | met |
 | Self-test on a good part | 1 | 1 | 1 | 1 | met |
 | Start-up settling | at most 1000 us | 543 us | 917 us | 352 us | met |
-| Model undershoot against the transistors | at most 15 % | 4.3 % | 3.4 % | 0.3 % | met, model |
+| Model undershoot against the transistors | at most 15 % | 4.3 % | 11.1 % | 0.2 % | met, model |
 
 The sequencer's rows come from the same run. Its self-checking bench around
 the model counts 0 failures of 64 checks, the Icarus reset test 0 unknown
@@ -65,24 +65,45 @@ at tt, ss_cold and ff_hot), and WIN_OK stays below 100 mV while TEST_EN is low
 (under a nanovolt at every corner). The output's slope over the 10 us before
 LOAD_EN stays within the 2 mV of hold error over the 16 cycles to the read,
 0.125 mV/us at 1 MHz and 0.0125 mV/us at 100 kHz. It is at most
-0.0008 mV/us after a 20 mA release at 1 MHz, 0.0117 mV/us from an idle
+0.0007 mV/us after a 20 mA release at 1 MHz, 0.0117 mV/us from an idle
 output at 1 MHz and 0.000003 mV/us at 100 kHz. A bleed of 64 cycles would
 still have passed the idle case at tt (0.085 mV/us in a `function_idle`
 run at tt with the 64-cycle sequencer, on the circuit of b8160be), so the limit guards the hold error, not the bleed's
 length. `signoff/error_amp.toml`, `signoff/buffer.toml` and
 `signoff/overshoot.toml` end SIGNOFF PASS, with DRC and LVS clean.
 
+`signoff/loop_crossings.toml` runs the loop bench, both breaks and every
+load from 0 to 20 mA, on the extracted core at the ten crossings of 2.1 and
+5.0 V with 0 and 70 C at typical, slow and fast transistors that the three
+corners above leave out. Slow transistors take high resistors and
+capacitors there, and fast ones low. Its row `crossing_phase_margin` holds
+the loop to at least 45 degrees, and it ends SIGNOFF PASS. The figures
+below are the lowest margin of each crossing, from `signoff run
+signoff/loop_crossings.toml` on the design of e2702dc, and for the two
+sign-off corners named in the table from the run above.
+
+| Transistors | 2.1 V, 0 C | 2.1 V, 70 C | 5.0 V, 0 C | 5.0 V, 70 C |
+|---|---|---|---|---|
+| tt | 56.6 deg | 52.2 deg | 49.4 deg | 48.5 deg |
+| ss, high passives | 59.4 deg (ss_cold) | 54.1 deg | 48.6 deg | 47.4 deg |
+| ff, low passives | 52.8 deg | 50.1 deg | 49.4 deg | 50.5 deg (ff_hot) |
+
 The project also sets itself targets beyond the specification, which are
-not rows. The table gives them with their figures from the same run and from
-the crossings of the ranges, run outside CI with `bench/design.toml` on the same design
-(design notes, "Crossings of the ranges").
+not rows. The table gives them with their figures from the same run, from
+the loop's crossings above and from the crossings of the ranges, run
+outside CI with `bench/design.toml` on the same design (design notes,
+"Crossings of the ranges").
 
 | Target | tt | ss_cold | ff_hot | Crossings | Status |
 |---|---|---|---|---|---|
-| Undershoot at most 80 mV, worst of three edges | 83.8 mV | 55.8 mV | 80.3 mV | 48.8 to 92.3 mV | missed at tt, ff_hot and ff, 70 C, 5 V, high passives |
-| First edge settles within 1 % without a second dip deeper than 5 mV | 38.9 us, 40.7 mV | 39.8 us, 24.9 mV | 32.7 us, 35.2 mV | 27.0 to 47.0 us, 23.5 to 45.9 mV | dip missed |
+| Undershoot at most 80 mV, worst of three edges | 83.8 mV | 52.9 mV | 80.3 mV | 46.7 to 92.3 mV | missed at tt, ff_hot and ff, 70 C, 5 V, high passives |
+| First edge settles within 1 % without a second dip deeper than 5 mV | 38.9 us, 40.5 mV | 39.7 us, 24.5 mV | 32.8 us, 35.2 mV | 27.0 to 47.4 us, 24.1 to 45.9 mV | dip missed |
 | Dropout at most 200 mV | 123.9 mV | 223.1 mV | 98.0 mV | 98.0 to 224.6 mV | missed at ss_cold and both slow crossings |
-| Phase margin at least 50 deg | 52.1 deg | 51.8 deg | 50.6 deg | 44.9 to 52.7 deg | met at the corners, missed at two crossings |
+| Phase margin at least 50 deg | 51.9 deg | 59.4 deg | 50.5 deg | 47.4 to 56.9 deg | met at the corners and at 2.1 V, missed at the five crossings at 5.0 V |
+
+The dropout at the crossings was not run again on this design, because CLS
+changes no operating point, and its range is that of 882c7cf. The
+dropout at the three corners above is unchanged to 0.1 mV.
 
 The load step bench prints the settling time of the first 0 to 20 mA edge to
 within 1 % of its final value (`settle_us`) and the depth of any second dip
@@ -96,7 +117,7 @@ run catches each of them.
 | Fault | Patch | Caught by |
 |---|---|---|
 | Cc returned to E instead of FOLD_E, in the amplifier's schematic and layout alike, so LVS still matches | `tests/faults/error_amp_cc_to_e.patch` | phase margin row, 8.2 deg at ss_cold |
-| Pass device of 1 mm instead of 3 mm, which moves the model's fitted `pass_specific` from 1.56 to 0.37 mA at tt | `tests/faults/pass_device_width.patch` | phase margin row, 35.9 deg at ff_hot |
+| Pass device of 1 mm instead of 3 mm, which moves the model's fitted `pass_specific` from 1.56 to 0.37 mA at tt | `tests/faults/pass_device_width.patch` | phase margin row, 35.7 deg at ff_hot |
 | Sequencer reads WIN_OK one edge early | `tests/faults/sequencer_early_read.patch` | sequencer bench, 88 failures |
 | FILTER routed to the drain of MP18 in the overshoot network's layout | `tests/faults/overshoot_swapped_mirror_drain.patch` | LVS of `signoff/overshoot.toml` |
 
@@ -105,9 +126,8 @@ rejection is printed and missed, and `signoff/pending`, which CI prints at
 the end, lists it with the project's open cases. At ss_cold the follower
 carries only part of G's pull-down at light load, and at ff, 70 C and 2.1 V
 the low-side path takes G from about 30 uA. The loop under mismatch at
-ss_cold keeps less than 45 degrees in two of ten samples, and the loop at
-ff, 70 C, 2.1 V with low passives reads 44.9 degrees, a crossing of the
-ranges that CI does not run.
+ss_cold, run outside CI on ten fixed-seed samples, keeps less than
+45 degrees in one of them (27.1 degrees on the break at SENSE at 100 uA).
 
 ## Ports
 
@@ -139,8 +159,12 @@ M15, a 1/1000 copy of the pass device. Near E's floor a low-side path takes
 G further down. ML5, with its gate on E, conducts from LOW_SOURCE, which ML4
 holds from a reference stack, and ML9 mirrors that current 120 times onto G.
 MX keeps M15 in the triode region with the pass device once G is low, so
-that M15 does not overcopy the load at the dropout point. The page
-`doc/gate_drive.md` gives the sizes, the operating points and the reasons.
+that M15 does not overcopy the load at the dropout point. CLS, a 0.6 pF
+capacitor on LOW_SOURCE, bypasses ML4's degeneration of ML5 near the loop's
+crossover. The lead that this gives the low-side path offsets the pole on G,
+which keeps the loop's margin at 2.1 V and 70 C, where the path holds G at
+full load. The page `doc/gate_drive.md` gives the sizes, the operating
+points and the reasons.
 
 | Load at ss_cold | G | E | Follower's share of the pull-down on G |
 |---|---|---|---|
@@ -290,12 +314,16 @@ on metal 2 to a channel of metal 3 tracks under its row. The tracks meet
 metal 4 trunks left of the rings, where the ports are labelled at the lower
 edge. G has a 1.5 um track in each channel, with a GND track under it, and a
 2 um trunk next to the rings. E, G and PB never run beside one another or
-beside an inner net. The cell is 84.7 um by 81.5 um (6906 um2).
+beside an inner net. CLS, a MIM capacitor of 17.5 um, stands above the PMOS
+row. Its top plate joins the LOW_SOURCE trunk by a metal 4 bar above it, and
+its bottom plate the GND trunk by a bar below it. The cell is 84.7 um by
+104.0 um (8814 um2).
 
 ![Buffer layout](doc/buffer_layout.png)
 
 The schematic states what is drawn. M12 and M15 have two fingers, ML5 and
-ML9 three, M14 eight and ML4 twenty.
+ML9 three, M14 eight and ML4 twenty, and CLS is one MIM capacitor of
+17.5 um.
 
 `signoff/buffer.toml` signs the cell off alone with DRC, LVS and its own
 bench. That bench holds VIN at the dropout point (2.032 V) at every corner,
@@ -304,7 +332,7 @@ device whose drain sits 250 mV below VIN, and loads BOOST with the
 amplifier's diode MD and CB. E falls within 1 us from 1.0 V to 0.2 V, the
 amplifier's floor under the 20 mA boost, and the bench reads the lowest G.
 The figures below are extracted, from `signoff run signoff/buffer.toml` on
-the design of fb61ba7, whose buffer 882c7cf keeps.
+the design of e2702dc.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

@@ -54,7 +54,7 @@ whether the loop recovers from a load step. The result is one pass bit.
 ## Electrical characteristics
 
 The figures come from `signoff run signoff/invarail.toml` on the design of
-882c7cf, which `.ci/run` repeats on a fresh clone, unless the source column
+e2702dc, which `.ci/run` repeats on a fresh clone, unless the source column
 names the datasheet sweeps. The error amplifier, the buffer and the overshoot
 network are simulated from their extracted layouts, and the other blocks
 from their schematics. Minimum and maximum cover the corners tt (3.3 V,
@@ -66,24 +66,27 @@ Typical is tt without mismatch.
 | Parameter | Condition | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
 | Ground current | no load, 3.3 V, test circuits off | | 0.908 | 2 (limit) | uA | sign-off run, tt only |
-| Output voltage | 0 to 20 mA, 2.1 to 5.0 V, mismatch | 1.765 | 1.797 | 1.822 | V | sign-off run, accuracy and quiescent benches |
+| Output voltage | 0 to 20 mA, 2.1 to 5.0 V, mismatch | 1.760 | 1.797 | 1.819 | V | sign-off run, accuracy and quiescent benches |
 | Dropout | 20 mA, output 1 % below its value at 3.3 V | 98.0 | 123.9 | 223.1 | mV | sign-off run |
-| Phase margin | 0 to 20 mA, both breaks | 50.6 | 52.1 | | deg | sign-off run |
-| Buffer peaking | 0 to 20 mA | | 0.11 | 0.22 | dB | sign-off run |
+| Phase margin | 0 to 20 mA, both breaks | 50.5 | 51.9 | | deg | sign-off run |
+| Buffer peaking | 0 to 20 mA | | 0.11 | 1.30 | dB | sign-off run |
 | Undershoot | 0 to 20 mA, 1 us edge, worst of three edges | | 83.8 | 83.8 | mV | sign-off run |
 | Overshoot | 20 mA to 0, 1 us edge | | 15.8 | 16.5 | mV | sign-off run |
 | Supply rejection | 10 kHz, 20 mA | 29.8 | 36.0 | | dB | sign-off run |
-| Regulation error, whole circuit | start-up, load steps, self-test | | 0.44 | 1.04 | % | sign-off run, function bench |
+| Regulation error, whole circuit | start-up, load steps, self-test | | 0.44 | 1.05 | % | sign-off run, function bench |
 | Start-up settling to 4 % | 1 ms supply ramp, no load | | 543 | 917 | us | sign-off run |
 | Window half-width at the output | either trip point, mismatch | 42.2 | | 58.5 | mV | sign-off run |
 | Held tap shift at LOAD_EN | referred to the output | | 0.18 | 0.35 | mV | sign-off run |
 | M17 peak current | 20 mA release | | 3.3 | | uA | sign-off run, load step bench |
 | Recovery to 10 mV | after a 20 mA release | | 6.3 | | ms | sign-off run, load step bench |
-| Model undershoot error | 0 to 20 mA step, model against transistors | | 4.3 | 4.3 | % | sign-off run, model bench |
+| Model undershoot error | 0 to 20 mA step, model against transistors | | 4.3 | 11.1 | % | sign-off run, model bench |
 
-Every row of the specification is met at these corners. The supply
-rejection misses the stretch goal of 40 dB at ss_cold and tt. The output
-voltage and the window are untrimmed. The crossings of the ranges, run
+Every row of the specification is met at these corners. At the ten other
+crossings of 2.1 and 5.0 V with 0 and 70 C at typical, slow and fast
+transistors, the phase margin is at least 47.4 deg (`signoff run
+signoff/loop_crossings.toml`, lowest at slow transistors, 5.0 V and 70 C).
+The supply rejection misses the stretch goal of 40 dB at ss_cold and tt. The
+output voltage and the window are untrimmed. The crossings of the ranges, run
 outside CI with `bench/design.toml`, are in the design notes.
 
 ## Self-test
@@ -117,7 +120,7 @@ The curves come from `make datasheet`, which runs the sweeps of
 `datasheet/sweep.sh` and draws them with `datasheet/plot.py`. That run is not
 part of CI. Its figures and its failures are listed in the datasheet record
 (`doc/datasheet_record.md`), which the plotting script writes. The recorded
-run was made on the design of 882c7cf, and its figures agree with the
+run was made on the design of e2702dc, and its figures agree with the
 sign-off run above where both measure the same thing. The dropout curves
 ramp the supply down over 34 ms at each load instead of sweeping it in DC,
 as the dropout bench does.
@@ -141,14 +144,16 @@ as the dropout bench does.
 The error amplifier, the buffer and the overshoot network are drawn by one
 Magic script each. Each passes the kit's DRC and matches its schematic in LVS.
 
-The areas of the error amplifier and the buffer are those of `signoff run`
-on their configurations on the design of 882c7cf, and the overshoot
-network's those of the CI run of commit 67c9a75, since it has not changed.
+The buffer's area is that of `signoff run signoff/buffer.toml` on the design
+of e2702dc, the error amplifier's that of `signoff run
+signoff/error_amp.toml` on the design of 882c7cf, and the overshoot
+network's that of the CI run of commit 67c9a75. Neither of the last two
+cells has changed since.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
 | error_amp | 32492 um2 | 1823 fF |
-| buffer | 6906 um2 | 458 fF |
+| buffer | 8814 um2 | 493 fF |
 | overshoot | 6234 um2 | 204 fF |
 
 ![Error amplifier layout](error_amp_layout.png)

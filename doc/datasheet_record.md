@@ -31,15 +31,15 @@ blocks are schematic.
 | Dropout at 10 mA, nominal at 3.3 V | ff_hot | 49.4 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
 | Dropout at 15 mA, nominal at 3.3 V | ff_hot | 73.8 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
 | Dropout at 20 mA, nominal at 3.3 V | ff_hot | 98.0 mV | signoff sim datasheet/datasheet.toml dropout_curve --corner ff_hot |
-| Lowest phase margin, 0 to 20 mA | tt | 52.1 deg at 20 mA | signoff sim datasheet/datasheet.toml loop --corner tt |
-| Lowest phase margin, 0 to 20 mA | ss_cold | 51.8 deg at 2 mA | signoff sim datasheet/datasheet.toml loop --corner ss_cold |
-| Lowest phase margin, 0 to 20 mA | ff_hot | 50.6 deg at 20 mA | signoff sim datasheet/datasheet.toml loop --corner ff_hot |
+| Lowest phase margin, 0 to 20 mA | tt | 51.9 deg at 20 mA | signoff sim datasheet/datasheet.toml loop --corner tt |
+| Lowest phase margin, 0 to 20 mA | ss_cold | 59.4 deg at 0.1 mA | signoff sim datasheet/datasheet.toml loop --corner ss_cold |
+| Lowest phase margin, 0 to 20 mA | ff_hot | 50.5 deg at 20 mA | signoff sim datasheet/datasheet.toml loop --corner ff_hot |
 | Supply rejection at 10 kHz, 20 mA | tt | 36.0 dB | signoff sim datasheet/datasheet.toml psrr_curve --corner tt |
 | Supply rejection at 10 kHz, 20 mA | ss_cold | 29.8 dB | signoff sim datasheet/datasheet.toml psrr_curve --corner ss_cold |
 | Supply rejection at 10 kHz, 20 mA | ff_hot | 46.7 dB | signoff sim datasheet/datasheet.toml psrr_curve --corner ff_hot |
-| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | tt | 76.8 mV, 15.8 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner tt |
-| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | ss_cold | 47.0 mV, 16.5 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner ss_cold |
-| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | ff_hot | 79.9 mV, 15.6 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner ff_hot |
+| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | tt | 76.7 mV, 15.8 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner tt |
+| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | ss_cold | 43.6 mV, 16.5 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner ss_cold |
+| Undershoot and overshoot, 0 to 20 mA and back, 1 us edges | ff_hot | 79.8 mV, 15.6 mV | signoff sim datasheet/datasheet.toml load_step_wave --corner ff_hot |
 | Start-up settling to 4 %, 1 ms supply ramp | tt | 543 us | signoff sim datasheet/datasheet.toml startup_wave --corner tt |
 | Start-up settling to 4 %, 1 ms supply ramp | ss_cold | 917 us | signoff sim datasheet/datasheet.toml startup_wave --corner ss_cold |
 | Start-up settling to 4 %, 1 ms supply ramp | ff_hot | 352 us | signoff sim datasheet/datasheet.toml startup_wave --corner ff_hot |

@@ -303,49 +303,56 @@ to 6 um.
 ## Crossings of the ranges
 
 Each block's shortest bench and the whole-regulator benches were run once at
-the four crossings of the specification's ranges, with the error amplifier,
-buffer and overshoot network simulated from their extraction, on the design
-of 882c7cf. The command is `signoff sim bench/design.toml BENCH --corner
-CROSSING`, and the crossings are ss, 0 C, 5 V with high passives
-(ss_cold_high), ff, 70 C, 2.1 V with low passives (ff_hot_low), ss, 0 C,
-2.1 V with low passives (ss_passives_low) and ff, 70 C, 5 V with high
-passives (ff_passives_high). The accuracy figures come from 30 fixed-seed
-mismatch samples at each crossing, through the project row
-`crossing_accuracy` of `bench/design.toml`, and every other figure from the
-nominal circuit.
+the crossings of the specification's ranges, with the error amplifier,
+buffer and overshoot network simulated from their extraction. The command is
+`signoff sim bench/design.toml BENCH --corner CROSSING`. The four crossings
+are ss, 0 C, 5 V with high passives (ss_cold_high), ff, 70 C, 2.1 V with low
+passives (ff_hot_low), ss, 0 C, 2.1 V with low passives (ss_passives_low)
+and ff, 70 C, 5 V with high passives (ff_passives_high). The buffer and the
+load step were also run at 2.1 V and 70 C at tt (tt_hot_low) and at ss with
+high passives (ss_hot_low), where the low-side path holds G at 20 mA. The
+loop at the ten crossings of 2.1 and 5.0 V with 0 and 70 C runs in CI
+through `signoff/loop_crossings.toml`, and the README gives its figures.
+
+The benches whose figures CLS can move were run on the design of e2702dc.
+
+| Block | Bench and figure | Limit | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high | tt_hot_low | ss_hot_low |
+|---|---|---|---|---|---|---|---|---|
+| Loop | loop, lowest phase margin | at least 45 deg | 48.6 deg | 50.1 deg | 56.9 deg | 51.0 deg | 52.2 deg | 54.1 deg |
+| Buffer | buffer, largest peaking | at most 3 dB | 0.09 dB | 0.57 dB | 0.48 dB | 0.06 dB | 0.89 dB | 1.14 dB |
+| Whole regulator | startup, settling | at most 1000 us | 446 us | 829 us | 910 us | 352 us | not run | not run |
+| Whole regulator | startup, peak supply current | none | 102.6 mA | 17.1 mA | 30.1 mA | 47.8 mA | not run | not run |
+| Whole regulator | load_step, undershoot over three edges | at most 100 mV | 72.9 mV | 70.5 mV | 46.7 mV | 92.3 mV | 69.5 mV | 67.0 mV |
+| Whole regulator | load_step, overshoot | at most 60 mV | 14.8 mV | 13.5 mV | 14.9 mV | 17.1 mV | 14.6 mV | 15.9 mV |
+| Whole regulator | load_step, first edge settling and second dip | targets only | 47.4 us, 41.9 mV | 27.3 us, 45.7 mV | 27.0 us, 24.1 mV | 44.3 us, 45.9 mV | 32.6 us, 42.8 mV | 38.7 us, 39.3 mV |
+| Whole regulator | psrr at 10 kHz, stretch | at least 40 dB | 33.4 dB | 46.0 dB | 29.6 dB | 46.0 dB | not run | not run |
+| Whole regulator | function, regulation and self-test | at most 4 %, 1 | 1.37 %, 1 | 0.32 %, 1 | 0.66 %, 1 | 0.73 %, 1 | not run | not run |
+
+The loop figures at ss_cold_high, ff_hot_low, tt_hot_low and ss_hot_low come
+from the run of `signoff/loop_crossings.toml`, and the two others from
+`bench/design.toml`. The
+benches below were not run again after CLS was added, because CLS carries no
+current and moves no operating point, and their figures come from the
+design of 882c7cf. The extraction with CLS has one more device, so a new
+mismatch run would draw other samples than the accuracy figures below.
 
 | Block | Bench and figure | Limit | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|
-| Loop | loop, lowest phase margin | at least 45 deg | 49.2 deg | 44.9 deg | 52.7 deg | 51.6 deg |
-| Buffer | buffer, largest peaking | at most 3 dB | 0.09 dB | 0.30 dB | 0.11 dB | 0.06 dB |
 | Pass device and buffer | dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 223.1 mV | 98.0 mV | 224.6 mV | 98.7 mV |
-| Whole regulator | startup, settling | at most 1000 us | 445 us | 829 us | 910 us | 352 us |
-| Whole regulator | startup, peak supply current | none | 102.4 mA | 17.0 mA | 30.0 mA | 47.6 mA |
 | Bias | bias, start | none | 47 us | 74 us | 85 us | 42 us |
 | Test load | test_load, load with bleed | none | 8.95 mA | 11.25 mA | 11.73 mA | 8.59 mA |
 | Overshoot network | discharge, M17 standing and peak | 100 to 250 nA, at least 1.5 uA | 192 nA, 3.68 uA | 116 nA, 2.05 uA | 192 nA, 3.40 uA | 116 nA, 2.22 uA |
 | Window comparator | window, half-width | 30 to 70 mV | 51.0 to 53.6 mV | 50.7 to 50.9 mV | 50.4 to 51.0 mV | 50.8 to 50.9 mV |
 | Whole regulator | quiescent, ground current at no load | at most 2 uA (at tt) | 0.908 uA | 1.052 uA | 1.170 uA | 0.850 uA |
 | Whole regulator | accuracy, 30 samples, lowest and highest VOUT | 1.728 to 1.872 V | 1.765 to 1.817 V | 1.774 to 1.822 V | 1.766 to 1.818 V | 1.770 to 1.822 V |
-| Whole regulator | load_step, undershoot over three edges | at most 100 mV | 71.7 mV | 72.4 mV | 48.8 mV | 92.3 mV |
-| Whole regulator | load_step, overshoot | at most 60 mV | 14.8 mV | 13.7 mV | 15.0 mV | 17.1 mV |
-| Whole regulator | load_step, first edge settling and second dip | targets only | 47.0 us, 41.9 mV | 27.7 us, 45.9 mV | 27.0 us, 23.5 mV | 44.3 us, 45.8 mV |
-| Whole regulator | psrr at 10 kHz, stretch | at least 40 dB | 33.4 dB | 46.0 dB | 29.6 dB | 46.0 dB |
-| Whole regulator | function, regulation and self-test | at most 4 %, 1 | 1.37 %, 1 | 0.32 %, 1 | 0.66 %, 1 | 0.71 %, 1 |
 
-The dropout and the undershoot now meet their limits at every crossing, and
-both rows left the pending list. The dropout stays above the project's
+Every crossing meets every limit. The dropout stays above the project's
 target of 200 mV at both slow crossings, with G at 0.50 V at the dropout
 point, and the undershoot at ff_passives_high stays above the target of
-80 mV. The loop at ff_hot_low reads 44.9 degrees, on the break at E between
-1 and 5 mA, where the low-side path holds G (see the operating points
-above). That
-crossing read 46.9 degrees before this round, 44.6 degrees with the drawn
-cells before CD was added, and 41.0 degrees with a 1 pF CD, so the case
-stays in the pending list as `crossings_phase_margin`. The supply rejection
-misses its stretch target at both slow crossings, as it does at ss_cold. At
-ss_cold_high the supply peaks at 102 mA while the 1 uF output charges from
-a 5 V ramp, since nothing limits the inrush yet.
+80 mV. The supply rejection misses its stretch target at both slow
+crossings, as it does at ss_cold. At ss_cold_high the supply peaks at
+103 mA while the 1 uF output charges from a 5 V ramp, since nothing limits
+the inrush yet.
 
 The earlier crossings runs, on the circuits of 878b0ae and before, read a
 dropout of 253.4 and 256.8 mV at the two slow crossings and an undershoot of
@@ -681,8 +688,17 @@ way from its extraction (`signoff sim bench/design.toml loop --corner
 ss_cold --samples 10`). The extracted netlist has more devices, so its
 samples are other draws than the schematic's. Eight of the ten samples keep
 45 degrees or more, and samples 3 and 8 read 42.2 and 43.8 degrees, on the
-break at SENSE at 100 uA and on the break at E at 1 to 2 mA. The case stays
-in the pending list as `loop_mismatch`.
+break at SENSE at 100 uA and on the break at E at 1 to 2 mA.
+
+The design of e2702dc adds CLS, one more device, so the same command draws
+other samples again. Nine of the ten keep 45 degrees or more. Sample 9 falls
+below 45 degrees on the break at SENSE from 10 to 100 uA, to 27.1 degrees at
+100 uA, the signature of the boost mirror above. The same ten draws were run with CLS's top plate
+tied to GND instead of LOW_SOURCE, which keeps the draws. Sample 9 then
+reads 27.1 degrees as well, and CLS raises the lowest margin from 1 to
+20 mA in every sample, by 5.3 degrees in sample 10 (44.5 to 49.8 degrees)
+and 7.3 degrees in sample 8. The case stays in the pending list as
+`loop_mismatch`.
 
 ### Extracted wiring took 14 degrees at 20 mA
 
@@ -742,6 +758,54 @@ the 1 uF output on, and agrees with the old DC sweep within about 1 mV on
 the old circuit. The accuracy bench now steps the load through eleven levels
 from 1 nA to 20 mA in one transient, with 8 ms at each level. The
 datasheet's dropout curves ramp the same way.
+
+## Loop margin at 2.1 V and 70 C
+
+The loop read 44.8 degrees at tt and 44.4 degrees at ss with high passives,
+both at 2.1 V, 70 C and 20 mA, and 44.9 degrees at ff with low passives at
+5 mA, on the break at E. None of the sign-off corners reaches 2.1 V at
+70 C. There the pass device is near its dropout at 20 mA, G sits near
+0.75 V, and the low-side path holds G instead of the follower. Its gain from
+E to G was about 4 with a pole on G near 1 MHz, against 0.8 and no lag for
+the follower at 3.3 V, so the crossover moved from 250 to 470 kHz and the
+path took about 25 degrees there. When hot the amplifier's gain at full
+load is higher, and its response from VOUT to E lags about 15 degrees more
+than at 0 C. At 1 to 5 mA the pole of LOW_GATE, which falls with ML8's
+current, added its own lag.
+
+ML5 conducts from LOW_SOURCE, which the follower ML4 holds. ML4 carries
+ML5's current, so LOW_SOURCE follows E with a gain of about 0.4 and
+degenerates ML5 by about a factor of two. CLS, a 0.6 pF MIM capacitor from
+LOW_SOURCE to GND, bypasses this degeneration above the path's own pole and
+gives the path a lead near the crossover. It moves no operating point, so
+the dropout, the gate floor, the supply rejection and the operating points
+keep their figures. The table gives the lowest margin on the break at E at
+2.1 V and 70 C, from the loop bench at 1, 2, 5 and 20 mA on the extracted
+netlists with the buffer edited in place. These trial netlists and runs are
+not in the repository, so the figures are design figures.
+
+| Change | tt | ss, high passives | ff, low passives | Cost |
+|---|---|---|---|---|
+| None | 44.9 deg | 44.4 deg | 45.0 deg | |
+| MX 2 um instead of 1 um | 47.4 deg | 48.3 deg | 45.5 deg | gate floor 0.457 V at ss_cold, dropout 233 mV |
+| ML8 1 um (1:60 mirror), ML5 doubled | 46.9 deg | 48.3 deg | 46.3 deg | gate floor 0.298 V at ss_cold |
+| The same with ML4 at 400 um | 49.8 deg | 50.2 deg | 48.4 deg | 1.9 deg less at ff, 0 C, 5 V and 100 uA |
+| ML8 1 um, ML4 at 500 um | 54.0 deg | 54.9 deg | 51.2 deg | ML4 2.5 times larger |
+| Ideal 0.5 pF on LOW_SOURCE | 51.6 deg | 53.2 deg | 49.7 deg | none seen |
+| Ideal 2 pF on LOW_SOURCE | 45.6 deg | 40.6 deg | 44.5 deg | crossover near 800 kHz at 20 mA |
+
+A wider MX raises the pull-up's conductance on G, but also its current at
+the gate floor. A shorter mirror raises LOW_GATE's pole, but ML5 must then
+carry more current for the same reach. The capacitor alone changes no DC
+figure. With CLS drawn, `signoff run signoff/loop_crossings.toml` on the
+design of e2702dc reads 50.1 degrees or more at every crossing at 2.1 V and
+47.4 degrees or more at 5.0 V, where four crossings lost 0.5 to 0.6 degrees
+against the circuit without CLS. The
+buffer's peaking at ss_cold rose from 0.22 to 1.30 dB at 5 mA, against its
+3 dB limit. At ss_cold the model bench's load step on the transistors now
+undershoots 43.6 mV against the model's 48.5 mV, since the model has no
+element for CLS, so the model's agreement there is 11.1 % instead of 3.4 %,
+within its 15 % limit.
 
 ## Generator shifts a device without its top gate contact
 
@@ -1012,7 +1076,7 @@ In `bench/model.py`, `run_buffer_drive` reads MD's current and BOOST,
 in `coupling_swing`. `fit` turns the readings into the card.
 
 The main figures of the fit follow. They come from the sign-off run
-`signoff run signoff/invarail.toml` on the design of 882c7cf, with the error
+`signoff run signoff/invarail.toml` on the design of e2702dc, with the error
 amplifier, the buffer and the overshoot network extracted and every other
 block from its schematic. Each corner's decks, logs and fitted card (in
 `model_step.sp`) are in `build/signoff/invarail/spec/model/CORNER/`.
@@ -1021,9 +1085,9 @@ block from its schematic. Each corner's decks, logs and fitted card (in
 |---|---|---|---|
 | `amp_gain`, no load / 20 mA | 99.3 / 229 | 68.3 / 27.5 | 52.2 / 367 |
 | `amp_pole1`, no load / 20 mA | 3.10 / 31.1 kHz | 3.16 / 114 kHz | 8.41 / 27.3 kHz |
-| `amp_pole2` | 419 kHz | 469 kHz | 428 kHz |
-| `amp_coupling`, no load / 20 mA | 19.2 / 15.6 | 18.8 / 10.3 | 19.1 / 16.6 |
-| `amp_coupling_pole`, no load / 20 mA | 59.6 kHz / 1.33 MHz | 70.8 kHz / 1.86 MHz | 58.2 kHz / 1.33 MHz |
+| `amp_pole2` | 412 kHz | 467 kHz | 420 kHz |
+| `amp_coupling`, no load / 20 mA | 19.2 / 15.6 | 18.8 / 10.4 | 19.1 / 16.6 |
+| `amp_coupling_pole`, no load / 20 mA | 59.6 kHz / 1.32 MHz | 70.8 kHz / 1.84 MHz | 58.2 kHz / 1.30 MHz |
 | `amp_coupling_swing` | 34.7 mV | 37.8 mV | 37.7 mV |
 | `amp_offset`, no load / 20 mA | -1.66 / -3.92 mV | -5.01 / -6.61 mV | 1.86 / -2.46 mV |
 | `amp_rest`, no load / 20 mA | 2.116 / 1.047 V | 0.646 / 0.249 V | 4.226 / 3.098 V |
@@ -1034,7 +1098,7 @@ block from its schematic. Each corner's decks, logs and fitted card (in
 | `buffer_source`, `buffer_source_slope` | 52 nA, 1.07e-3 | 40 nA, 1.18e-3 | 73 nA, 0.88e-3 |
 | `buffer_sink` | 1.73 mA | 0.35 mA | 4.26 mA |
 | `buffer_pole` | 89.1 kHz | 7.94 kHz | 100 kHz |
-| `gate_capacitance` | 2.12 pF | 4.15 pF | 2.26 pF |
+| `gate_capacitance` | 2.12 pF | 4.09 pF | 2.26 pF |
 | `pass_specific`, `pass_threshold`, `pass_slope` | 1.56 mA, 0.944 V, 1.79 | 0.72 mA, 1.034 V, 1.74 | 2.18 mA, 0.794 V, 1.76 |
 | `m17_standing`, `m17_swing` | 192 nA, 96 mV | 200 nA, 93 mV | 212 nA, 106 mV |
 | `m17_coupling`, `m17_recovery` | 0.92, 8.1 us | 0.93, 9.5 us | 0.92, 6.7 us |
@@ -1057,10 +1121,12 @@ bench reads its first step.
 | Corner | Transistors | Model | Error | Limit |
 |---|---|---|---|---|
 | tt | 76.71 mV | 79.98 mV | 4.3 % | at most 15 % |
-| ss_cold | 46.99 mV | 48.58 mV | 3.4 % | at most 15 % |
-| ff_hot | 79.66 mV | 79.43 mV | 0.3 % | at most 15 % |
+| ss_cold | 43.65 mV | 48.51 mV | 11.1 % | at most 15 % |
+| ff_hot | 79.65 mV | 79.45 mV | 0.2 % | at most 15 % |
 
-The model_agreement row of the run reads 4.264 % at tt, its worst corner.
+The model_agreement row of the run reads 11.14 % at ss_cold, its worst
+corner. The model has no element for CLS, whose lead speeds the low-side
+path's pull-down on the first edge at ss_cold.
 The model now carries the boost's settling through CB, but the bench prints
 only the undershoot, so the run gives no figure for the recovery after it.
 
@@ -1069,9 +1135,9 @@ only the undershoot, so the run gives no figure for the recovery after it.
 `tests/faults/pass_device_width.patch` gives the pass device 10 parallel
 devices instead of 30, so it is 1 mm wide instead of 3 mm. The faults check
 of the same sign-off run says the phase margin row catches it, with
-35.9 degrees at ff_hot against a limit of 45 degrees. Without the fault the
-lowest margin of that run is 50.6 degrees, at ff_hot, and the lowest at tt
-is 52.1 degrees.
+35.7 degrees at ff_hot against a limit of 45 degrees. Without the fault the
+lowest margin of that run is 50.5 degrees, at ff_hot, and the lowest at tt
+is 51.9 degrees.
 
 The model bench shows the fault in the pass device's fit. The figures below
 come from an earlier run of the model bench at tt on the schematic netlists,

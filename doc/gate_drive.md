@@ -5,7 +5,7 @@ E and the 3 mm pass device. This page describes the reworked drive, from the
 follower that sets G at light load to the low-side path that takes G down to
 the dropout point. The page was the plan that the review of the gate drive
 read before the cells were drawn (design review, section "Review of the pass
-gate drive"), and it now describes the drawn design of 882c7cf. Figures
+gate drive"), and it now describes the drawn design of e2702dc. Figures
 marked "schematic" come from `signoff sim ... --schematic`, and the others
 from `signoff run signoff/invarail.toml` on that design, with the buffer and
 the amplifier extracted.
@@ -25,6 +25,15 @@ approaches its floor, and ML9 mirrors that current 120 times onto G.
 LOW_SOURCE is held by the NMOS follower ML4 from a two-diode reference stack
 (ML1 into ML2 and ML3). MLS sinks 25 nA from LOW_SOURCE, so ML4 always
 conducts and LOW_SOURCE cannot float up to G at light load.
+
+Where the path holds G, its gain from E to G is about 4, and the pass
+device's gate makes a pole on G near 1 MHz at 20 mA. ML4 follows E through
+ML5's gate and source, and degenerates ML5 by about a factor of two. CLS, a
+0.6 pF MIM capacitor from LOW_SOURCE to GND, bypasses that degeneration
+above the path's own pole, and the lead that this gives the path offsets
+the lag of G near the loop's crossover. At 2.1 V and 70 C, where the loop
+crosses near 500 kHz at 20 mA, it keeps at least 50.1 degrees at every load
+and process. CLS carries no current and moves no operating point.
 
 MX is a PMOS in series with M15's drain, with its gate on ground. While G is
 high, MX is a closed switch and M15 is diode-connected as before. When G falls
@@ -47,6 +56,7 @@ overcome at the dropout point.
 | ML1, ML2, ML3 | 1/4, 1.5/4, 1.5/4 | 50 nA reference stack for LOW_SOURCE |
 | ML4, MLS | 200/0.5, 20 fingers; 1/8 | Follower and its 25 nA sink |
 | ML5 | 30/0.5, 3 | Low-side input on E |
+| CLS | 17.5/17.5 MIM, about 0.6 pF | Bypass of ML4's degeneration of ML5 near the loop's crossover |
 | ML8, ML9 | 0.5/1; 30/0.5, 3 | 120 times mirror onto G, short for a fast LOW_GATE |
 
 The amplifier changes with the drive. Cc is 9.0 pF in five units instead of
@@ -101,7 +111,8 @@ about 30 uA (35 % follower share at 30 uA, 1.2 % at 1 mA).
 | Row | Drawn, extracted | Limit |
 |---|---|---|
 | Dropout at tt, ss_cold, ff_hot | 123.9, 223.1, 98.0 mV | at most 250 mV |
-| Lowest phase margin, both breaks | 52.1, 51.8, 50.6 deg at tt, ss_cold, ff_hot | at least 45 deg |
+| Lowest phase margin, both breaks | 51.9, 59.4, 50.5 deg at tt, ss_cold, ff_hot | at least 45 deg |
+| Lowest phase margin at the ten crossings of 2.1 and 5.0 V with 0 and 70 C, from `signoff run signoff/loop_crossings.toml` | 47.4 deg at ss, 70 C, 5.0 V | at least 45 deg |
 | Undershoot, worst of three edges | 83.8 mV at tt | at most 100 mV |
 | Overshoot | 16.5 mV at ss_cold | at most 60 mV |
 | Ground current at tt | 0.908 uA | at most 2 uA, stretch 1 uA |
@@ -109,7 +120,7 @@ about 30 uA (35 % follower share at 30 uA, 1.2 % at 1 mA).
 | Buffer gate floor at ss_cold | 0.275 V | at most 0.3 V |
 
 The first 0 to 20 mA edge settles within 1 % in 38.9 us at tt, with a second
-dip of 40.7 mV. The dip comes from the boost. While BOOST charges CB over
+dip of 40.5 mV. The dip comes from the boost. While BOOST charges CB over
 about 40 us, the rising fold currents pull FOLD_E down by about 0.1 V, and
 the current that this draws through Cc acts as a 20 mV offset at FB until
 BOOST has settled. The drawn wiring first took the margin at 20 mA down to
