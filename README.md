@@ -40,7 +40,7 @@ low resistors and capacitors at 5.0 V and 70 C.
 | Ground current at no load, 3.3 V | at most 2 uA | 0.908 uA | | | met |
 | Ground current, stretch | at most 1 uA | 0.908 uA | | | met |
 | Dropout at 20 mA, nominal at 3.3 V | at most 250 mV | 123.9 mV | 223.1 mV | 98.0 mV | met |
-| Phase margin, 0 to 20 mA, both breaks | at least 45 deg | 51.9 deg | 59.4 deg | 50.5 deg | met |
+| Phase margin, 0 to 20 mA, resistor load, both breaks | at least 45 deg | 51.9 deg | 59.4 deg | 50.5 deg | met |
 | Buffer peaking, 0 to 20 mA | at most 3 dB | 0.11 dB | 1.30 dB | 0.06 dB | met |
 | Undershoot, 0 to 20 mA, worst of three edges | at most 100 mV | 83.8 mV | 52.9 mV | 80.3 mV | met |
 | Overshoot, 20 mA to 0 | at most 60 mV | 15.8 mV | 16.5 mV | 15.6 mV | met |
@@ -133,7 +133,7 @@ ss_cold, run outside CI on ten fixed-seed samples, keeps less than
 
 | Port | Direction | Function |
 |---|---|---|
-| VIN | supply | Input, 2.1 to 5.0 V |
+| VIN | supply | Input, 2.1 to 5.0 V, rising no faster than 29 mV/us |
 | VOUT | output | Regulated 1.8 V, up to 20 mA |
 | SENSE | input | Kelvin sense for the divider, tied to VOUT at the load |
 | GND | supply | Ground |

@@ -29,7 +29,7 @@ whether the loop recovers from a load step. The result is one pass bit.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VIN | supply | Input, 2.1 to 5.0 V |
+| VIN | supply | Input, 2.1 to 5.0 V, rising no faster than 29 mV/us |
 | VOUT | output | Regulated 1.8 V, up to 20 mA |
 | SENSE | input | Kelvin sense for the divider, tied to VOUT at the load |
 | GND | supply | Ground |
@@ -43,6 +43,7 @@ whether the loop recovers from a load step. The result is one pass bit.
 | Condition | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
 | Supply VIN | 2.1 | 3.3 | 5.0 | V |
+| VIN rise rate | | | 29 (2.9 V in 100 us) | mV/us |
 | Ambient temperature | 0 | 27 | 70 | C |
 | Reference VREF | | 0.9 | | V |
 | Load current | 0 | | 20 | mA |
@@ -51,24 +52,28 @@ whether the loop recovers from a load step. The result is one pass bit.
 | Sequencer supply and tester levels | 1.62 | 1.8 | 1.98 | V |
 | Tester clock | 0.1 | | 1 | MHz |
 
+A faster rise of VIN at light load fails. VOUT is left above the accuracy
+band until M17 and the divider discharge the output capacitor.
+
 ## Electrical characteristics
 
 The figures come from `signoff run signoff/invarail.toml` on the design of
 e2702dc, which `.ci/run` repeats on a fresh clone, unless the source column
 names the datasheet sweeps. The error amplifier, the buffer and the overshoot
 network are simulated from their extracted layouts, and the other blocks
-from their schematics. Minimum and maximum cover the corners tt (3.3 V,
-27 C), ss_cold (slow, 2.1 V, 0 C, high resistors and capacitors) and ff_hot
-(fast, 5.0 V, 70 C, low resistors and capacitors), and for the output
-voltage and the window 30 fixed-seed mismatch samples at each corner.
-Typical is tt without mismatch.
+from their schematics. VIN is fed through 1 Ohm, and the loop is loaded by
+a resistor set for each load current at 1.8 V. Minimum and maximum cover
+the corners tt (3.3 V, 27 C), ss_cold (slow, 2.1 V, 0 C, high resistors
+and capacitors) and ff_hot (fast, 5.0 V, 70 C, low resistors and
+capacitors), and for the output voltage and the window 30 fixed-seed
+mismatch samples at each corner. Typical is tt without mismatch.
 
 | Parameter | Condition | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
 | Ground current | no load, 3.3 V, test circuits off | | 0.908 | 2 (limit) | uA | sign-off run, tt only |
 | Output voltage | 0 to 20 mA, 2.1 to 5.0 V, mismatch | 1.760 | 1.797 | 1.819 | V | sign-off run, accuracy and quiescent benches |
 | Dropout | 20 mA, output 1 % below its value at 3.3 V | 98.0 | 123.9 | 223.1 | mV | sign-off run |
-| Phase margin | 0 to 20 mA, both breaks | 50.5 | 51.9 | | deg | sign-off run |
+| Phase margin | 0 to 20 mA, resistor load, both breaks | 50.5 | 51.9 | | deg | sign-off run |
 | Buffer peaking | 0 to 20 mA | | 0.11 | 1.30 | dB | sign-off run |
 | Undershoot | 0 to 20 mA, 1 us edge, worst of three edges | | 83.8 | 83.8 | mV | sign-off run |
 | Overshoot | 20 mA to 0, 1 us edge | | 15.8 | 16.5 | mV | sign-off run |
