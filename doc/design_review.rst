@@ -9,8 +9,8 @@ reviewed again from the specification and the changed plan alone. The
 reworked gate drive was reviewed in the same way before it was drawn, and
 the shared review's findings on the drawn core and on the plan of the gate
 drive are answered in the two sections after it. The last section holds
-a case that the loop bench found at the crossings of the ranges. The table gives each
-finding with its failing case, its severity, the fix in the design and the
+a case that the loop bench found at the crossings of the ranges. The table
+gives each finding with its failing case, its severity, the fix in the design and the
 bench or row that now covers it. Rows are named as in the specification's
 table, and benches as in the sign-off configuration. Figures come from
 ``signoff run signoff/invarail.toml`` in the CI run of 67c9a75, with the

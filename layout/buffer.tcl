@@ -335,6 +335,8 @@ puts "buffer: units placed and wired to their channels"
 # Place CLS above the rows and join its plates to their trunks
 # The top plate's bar runs above the capacitor and the bottom plate's bar
 # below it, so the GND trunk ends under the LOW_SOURCE bar that crosses it.
+# The generator puts the top plate's metal 4 0.73 um left of the centre and
+# the bottom plate's 0.67 um right of the plate, at its lower edge.
 lassign $mim name side top_net bottom_net
 set cap_x [expr {$row_start + $side / 2.0}]
 set bottom_bar [expr {$rows_top + 1.0}]

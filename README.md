@@ -126,8 +126,9 @@ rejection is printed and missed, and `signoff/pending`, which CI prints at
 the end, lists it with the project's open cases. At ss_cold the follower
 carries only part of G's pull-down at light load, and at ff, 70 C and 2.1 V
 the low-side path takes G from about 30 uA. The loop under mismatch at
-ss_cold, run outside CI on ten fixed-seed samples, keeps less than
-45 degrees in one of them (27.1 degrees on the break at SENSE at 100 uA).
+ss_cold, run outside CI on ten fixed-seed samples of the design of
+e2702dc, keeps less than 45 degrees in one of them (27.1 degrees on the
+break at SENSE at 100 uA).
 
 ## Ports
 
@@ -322,8 +323,7 @@ its bottom plate the GND trunk by a bar below it. The cell is 84.7 um by
 ![Buffer layout](doc/buffer_layout.png)
 
 The schematic states what is drawn. M12 and M15 have two fingers, ML5 and
-ML9 three, M14 eight and ML4 twenty, and CLS is one MIM capacitor of
-17.5 um.
+ML9 three, M14 eight and ML4 twenty.
 
 `signoff/buffer.toml` signs the cell off alone with DRC, LVS and its own
 bench. That bench holds VIN at the dropout point (2.032 V) at every corner,

@@ -330,10 +330,9 @@ The benches whose figures CLS can move were run on the design of e2702dc.
 
 The loop figures at ss_cold_high, ff_hot_low, tt_hot_low and ss_hot_low come
 from the run of `signoff/loop_crossings.toml`, and the two others from
-`bench/design.toml`. The
-benches below were not run again after CLS was added, because CLS carries no
-current and moves no operating point, and their figures come from the
-design of 882c7cf. The extraction with CLS has one more device, so a new
+`bench/design.toml`. The benches below were not run again after CLS was
+added, because CLS carries no current and moves no operating point, and
+their figures come from the design of 882c7cf. The extraction with CLS has one more device, so a new
 mismatch run would draw other samples than the accuracy figures below.
 
 | Block | Bench and figure | Limit | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high |
@@ -693,8 +692,9 @@ break at SENSE at 100 uA and on the break at E at 1 to 2 mA.
 The design of e2702dc adds CLS, one more device, so the same command draws
 other samples again. Nine of the ten keep 45 degrees or more. Sample 9 falls
 below 45 degrees on the break at SENSE from 10 to 100 uA, to 27.1 degrees at
-100 uA, the signature of the boost mirror above. The same ten draws were run with CLS's top plate
-tied to GND instead of LOW_SOURCE, which keeps the draws. Sample 9 then
+100 uA, the signature of the boost mirror above. The same ten draws were
+run with CLS's top plate tied to GND instead of LOW_SOURCE, which keeps the
+draws. Sample 9 then
 reads 27.1 degrees as well, and CLS raises the lowest margin from 1 to
 20 mA in every sample, by 5.3 degrees in sample 10 (44.5 to 49.8 degrees)
 and 7.3 degrees in sample 8. The case stays in the pending list as
@@ -769,8 +769,8 @@ both at 2.1 V, 70 C and 20 mA, and 44.9 degrees at ff with low passives at
 E to G was about 4 with a pole on G near 1 MHz, against 0.8 and no lag for
 the follower at 3.3 V, so the crossover moved from 250 to 470 kHz and the
 path took about 25 degrees there. When hot the amplifier's gain at full
-load is higher, and its response from VOUT to E lags about 15 degrees more
-than at 0 C. At 1 to 5 mA the pole of LOW_GATE, which falls with ML8's
+load is higher, and at ss, 2.1 V and 20 mA its response from VOUT to E lags
+22 degrees near 450 kHz at 70 C against 9 degrees at 0 C. At 1 to 5 mA the pole of LOW_GATE, which falls with ML8's
 current, added its own lag.
 
 ML5 conducts from LOW_SOURCE, which the follower ML4 holds. ML4 carries

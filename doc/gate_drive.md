@@ -27,8 +27,9 @@ LOW_SOURCE is held by the NMOS follower ML4 from a two-diode reference stack
 conducts and LOW_SOURCE cannot float up to G at light load.
 
 Where the path holds G, its gain from E to G is about 4, and the pass
-device's gate makes a pole on G near 1 MHz at 20 mA. ML4 follows E through
-ML5's gate and source, and degenerates ML5 by about a factor of two. CLS, a
+device's gate makes a pole on G near 1 MHz at 20 mA. ML4 carries ML5's
+current, so LOW_SOURCE follows E by about 0.4 and degenerates ML5 by about
+a factor of two. CLS, a
 0.6 pF MIM capacitor from LOW_SOURCE to GND, bypasses that degeneration
 above the path's own pole, and the lead that this gives the path offsets
 the lag of G near the loop's crossover. At 2.1 V and 70 C, where the loop
